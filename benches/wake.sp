@@ -28,7 +28,9 @@ run
 let p2 = v(xdut.p2)
 let rst = v(xdut.rst)
 let v1 = v(xdut.xbq.v1)
-wrdata wake.dat v(out) v(vsg) v(in_s) p2 v(en) v(ready) v(vddd) rst v1
+let vg1 = v(xdut.xbq.vg1)
+let vg2 = v(xdut.xbq.vg2)
+wrdata wake.dat v(out) v(vsg) v(in_s) p2 v(en) v(ready) v(vddd) rst v1 vg1 vg2 v(vvg)
 .endc
 
 .end

@@ -39,10 +39,26 @@ def settling_time(instants, samples, final, start, band):
     return instants[first] - start
 
 
+def settled_offset(instants, node, reference, after, count=4):
+    """Mean of node - reference over the last count sampling instants, all later than after."""
+    instants = np.asarray(instants, dtype=float)
+    node = np.asarray(node, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if not (instants.size == node.size == reference.size):
+        raise ValueError("an offset needs equal numbers of instants and samples")
+    late = np.nonzero(instants > after)[0]
+    if late.size < count:
+        raise ValueError(f"only {late.size} sampling instants after READY, {count} needed for an offset")
+    chosen = late[-count:]
+    return float(np.mean(node[chosen] - reference[chosen]))
+
+
 def main():
     folder = waveform.run_folder()
-    time, (output, reference, source, phase2, enable, ready, vddd, reset, first) = waveform.read(
-        folder / "wake.dat", ["v(out)", "v(vsg)", "v(in_s)", "p2", "v(en)", "v(ready)", "v(vddd)", "rst", "v1"])
+    time, (output, reference, source, phase2, enable, ready, vddd, reset, first,
+           ground1, ground2, virtual) = waveform.read(
+        folder / "wake.dat", ["v(out)", "v(vsg)", "v(in_s)", "p2", "v(en)", "v(ready)", "v(vddd)", "rst", "v1",
+                              "vg1", "vg2", "v(vvg)"])
     supply = float(np.median(vddd))
     enabled = waveform.crossings(time, enable, supply / 2, falling=False)
     readied = waveform.crossings(time, ready, supply / 2, falling=False)
@@ -81,6 +97,11 @@ def main():
         waveform.at(time, output - reference, after[:1])[0],
         biquad.coefficients(biquad.read_counts(NETLIST)))
 
+    # each OTA's own offset, at its virtual-ground node once READY is high
+    offsets = [settled_offset(instants, waveform.at(time, node, instants),
+                              waveform.at(time, virtual, instants), readied[0])
+               for node in (ground1, ground2)]
+
     print(f"wake_us = {wake * 1e6:.6g}")
     print(f"ready_us = {ready_time * 1e6:.6g}")
     print(f"ready_margin_us = {(ready_time - wake) * 1e6:.6g}")
@@ -88,6 +109,8 @@ def main():
     print(f"release_us = {(released[0] - enabled[0]) * 1e6:.6g}")
     print(f"v1_error_mv = {first_error * 1e3:.6g}")
     print(f"out_error_mv = {second_error * 1e3:.6g}")
+    print(f"vos1_mv = {offsets[0] * 1e3:.6g}")
+    print(f"vos2_mv = {offsets[1] * 1e3:.6g}")
 
 
 if __name__ == "__main__":

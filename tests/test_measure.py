@@ -189,3 +189,33 @@ def test_state_error_against_hand_values():
     shifted = wake.state_error(0.1, -0.001739, 0.0026726, coefficients)
     assert shifted == pytest.approx((0.02, -0.005), abs=1e-6)
     assert wake.state_error(-0.1, 0.021739, -0.0076726, coefficients) == pytest.approx((0.0, 0.0), abs=1e-6)
+
+
+# ============================================================================
+# OTA offset after READY
+# ============================================================================
+
+def test_offset_takes_the_last_samples_after_ready():
+    instants = np.arange(40) * 0.5e-6
+    node = 0.35 + np.where(instants > 15e-6, 0.002, 0.030)
+    reference = np.full(instants.size, 0.35)
+    assert wake.settled_offset(instants, node, reference, 15e-6) == pytest.approx(0.002)
+
+
+def test_offset_keeps_its_sign():
+    instants = np.arange(40) * 0.5e-6
+    reference = np.full(instants.size, 0.35)
+    assert wake.settled_offset(instants, reference - 0.0015, reference, 5e-6) == pytest.approx(-0.0015)
+    assert wake.settled_offset(instants, reference + 0.0030, reference, 5e-6) == pytest.approx(0.0030)
+
+
+def test_offset_refuses_a_run_ending_at_ready():
+    instants = np.arange(40) * 0.5e-6
+    reference = np.full(instants.size, 0.35)
+    with pytest.raises(ValueError, match="after READY"):
+        wake.settled_offset(instants, reference, reference, 18.6e-6)
+
+
+def test_offset_refuses_unequal_lengths():
+    with pytest.raises(ValueError, match="equal numbers"):
+        wake.settled_offset(np.arange(10.0), np.zeros(9), np.zeros(10), 0.0)
