@@ -5,17 +5,18 @@
 CORNER  ?= tt
 CONFIG  := signoff/birch_lowpass.toml
 PYTHON  ?= python3
+JOBS    ?= 3
 
 # short corner names, so that CORNER=ss and CORNER=ff work too
 corner_ss := ss_1v08_m20c
 corner_ff := ff_1v32_85c
 CORNER_NAME := $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: all setup build size sequencer sequencer-update bench sim test signoff clean
+.PHONY: all setup build size sequencer sequencer-update bench layout sim test signoff crossings perturb clean
 
 all: build
 
-build: setup sequencer bench
+build: setup sequencer bench layout
 
 # ============================================================================
 # Python packages
@@ -65,17 +66,49 @@ build/bench/biquad_probed.spice: cells/biquad.spice tools/probe_biquad.py
 	$(PYTHON) tools/probe_biquad.py $< $@
 
 # ============================================================================
+# OTA layout
+# ============================================================================
+
+# Magic draws the OTA from the kit's generators; extblock.py adds the EXTBlock
+# that Magic leaves out over Rc, and plot_layout.py renders doc/ota_layout.png.
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: setup build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl layout/extblock.py layout/plot_layout.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "make layout: Magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/extblock.py $@ 1
+	$(PYTHON) layout/plot_layout.py $@ doc/ota_layout.png
+
+# ============================================================================
 # Simulation and tests
 # ============================================================================
 
 sim: build
 	signoff sim $(CONFIG) response function --corner $(CORNER_NAME)
 
+# The project's own LU.b and wide-metal spacing measurement of the drawn OTA
+rules: layout
+	$(PYTHON) tools/layout_rules.py --strict build/layout/ota.gds
+
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rules
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Block benches at the corner crossings, outside CI; writes doc/crossings.rst
+crossings: build
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+# Whole-macro benches with EN moved and toggled, outside CI; writes doc/perturbation.rst
+perturb: setup
+	$(PYTHON) tools/perturb.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

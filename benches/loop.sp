@@ -44,6 +44,13 @@ xbias ib1 ib2 on vdda 0 bias
 xclk  clk on p1 p2 p1d p2d p1db p2db vdda 0 clockgen
 xbq   in out vsg vvg p1 p2 p1d p2d p1db p2db rst on ib1 ib2 vdda 0 biquad_probed
 
+* The reset driver is a latch that P1D releases, so with P2 held the
+* operating point settled with the reset closed and the OTAs in HOLD at
+* ff_1v32_85c with res and cap wcs, and a nodeset did not hold it. This
+* bench source keeps rsth at its released level, and the run is refused
+* unless the source carries leakage only, that is, unless the latch agrees.
+vrelease xbq.rsth 0 0
+
 .control
 op
 let one = v(int_flag)
@@ -58,8 +65,10 @@ else
 end
 let phase_seen = 1 + (held_p2 gt held_p1)
 let phase_ok = phase_seen eq v(ph_flag)
-let op_ok = (abs(out_mv) lt 5) * (abs(vg_mv) lt 5) * phase_ok
-print out_mv vg_mv phase_seen op_ok
+let release_na = 1e9 * abs(i(vrelease))
+let reset_open = release_na lt 50
+let op_ok = (abs(out_mv) lt 5) * (abs(vg_mv) lt 5) * phase_ok * reset_open
+print out_mv vg_mv phase_seen release_na reset_open op_ok
 
 if op_ok = 1
   alterparam vinj = 1

@@ -124,11 +124,19 @@ xrtg2 out vsg rsth rstl vdda vss tgate
 xrsw1 vg1 vvg rsth vss nswitch
 xrsw2 vg2 vvg rsth vss nswitch
 
-* reset driver, NAND of RST and ON, then an inverter
-xmrn1 rstl rst  nrst vss  sg13_lv_nmos w=0.3u l=0.3u  $ narrow, L above minimum for leakage
-xmrn2 nrst on   vss  vss  sg13_lv_nmos w=0.3u l=0.3u  $ series with xmrn1, off in power-down
-xmrp1 rstl rst  vdda vdda sg13_lv_pmos w=0.3u l=0.3u  $ slow edge is fine, reset acts for 4 us
-xmrp2 rstl on   vdda vdda sg13_lv_pmos w=0.3u l=0.3u  $ as xmrp1
+* Reset driver, rsth = ON and (RST or rsth and not P1D). The sequencer drops
+* RST at a CLK rising edge, while P2 still ties the input and feedback top
+* plates to vg1. Released there, the restarting second stage kicked vg1 and
+* those plates carried about 25 fC away when P2 opened, a 23 mV step of V1.
+* The latch holds the reset until P1D rises, when vg1 sees only CA.
+xmrn2 nrst  on   vss   vss  sg13_lv_nmos w=0.3u l=0.3u  $ narrow, L above minimum for leakage; off in power-down
+xmrn1 rstl  rst  nrst  vss  sg13_lv_nmos w=0.3u l=0.3u  $ as xmrn2
+xmrn4 rstl  rsth nhold vss  sg13_lv_nmos w=0.3u l=0.3u  $ holding branch
+xmrn5 nhold p1db nrst  vss  sg13_lv_nmos w=0.3u l=0.3u  $ opens when P1D rises
+xmrp2 rstl  on   vdda  vdda sg13_lv_pmos w=0.3u l=0.3u  $ slow edge is fine, reset acts for 4 us
+xmrp1 pu1   rst  vdda  vdda sg13_lv_pmos w=0.3u l=0.3u  $ as xmrp2
+xmrp4 rstl  rsth pu1   vdda sg13_lv_pmos w=0.3u l=0.3u  $ as xmrp2
+xmrp5 rstl  p1db pu1   vdda sg13_lv_pmos w=0.3u l=0.3u  $ as xmrp2
 xmrn3 rsth rstl vss  vss  sg13_lv_nmos w=0.3u l=0.3u  $ drives 4 switch gates, about 20 fF
 xmrp3 rsth rstl vdda vdda sg13_lv_pmos w=0.6u l=0.3u  $ twice xmrn3 for PMOS mobility
 

@@ -27,20 +27,28 @@ xinv_run_n   run   runb  vss   vss   sg13_lv_nmos w=0.15u l=0.13u
 * ============================================================================
 * Bias diode
 * ============================================================================
+* The series switch is NMOS. A PMOS there has its source at PBIAS, about
+* 0.55 V below its well, and passed at most 0.6 uA at ss_1v08_m20c, which
+* capped the bias current there.
 
 xbias_diode  pbias pbias vdda  vdda  sg13_lv_pmos w=2.25u l=2u     ; 1.5 units, long L for ro
-xbias_series pbias onb   ib    vdda  sg13_lv_pmos w=1u   l=0.13u   ; ON closes, opens the ib path when off
+xbias_series pbias on    ib    vss   sg13_lv_nmos w=1u   l=0.13u   ; ON closes, opens the ib path when off
 xbias_pullup pbias on    vdda  vdda  sg13_lv_pmos w=0.3u l=0.13u   ; pbias to VDDA when off, all sources off
 
 * ============================================================================
 * Cascode bias
 * ============================================================================
 * The diode is long and narrow, so it runs in strong inversion and sits about
-* 0.15 to 0.25 V above the cascode's own VGS. That keeps d6 at 0.11 V
-* (ss_1v08_m20c) to 0.25 V (ff_1v32_85c), enough for M6 and for the output
+* 0.15 to 0.25 V above the cascode's own VGS. That keeps d6 at 0.13 V
+* (ss_1v08_m20c) to 0.22 V (ff_1v32_85c), enough for M6 and for the output
 * at VSG - 0.2 V.
+*
+* The half unit is two unit fingers in series rather than one narrow device.
+* A single 0.75 um finger ran 8 to 16% above its ratio, and the stack stays
+* within 6% at every corner.
 
-xcas_src     vcx    pbias vdda  vdda  sg13_lv_pmos w=0.75u l=2u    ; half unit, 0.5 uA
+xcas_stack   vcy    pbias vdda  vdda  sg13_lv_pmos w=1.5u  l=2u    ; with xcas_src, two unit fingers in series
+xcas_src     vcx    pbias vcy   vdda  sg13_lv_pmos w=1.5u  l=2u    ; half unit, 0.5 uA
 xcas_switch  vcasn  onb   vcx   vdda  sg13_lv_pmos w=0.3u  l=0.13u ; second off device in the branch
 xcas_diode   vcasn  vcasn vss   vss   sg13_lv_nmos w=0.15u l=5u    ; sets vcasn, see above
 xcas_pass_n  gcas   run   vcasn vss   sg13_lv_nmos w=0.3u  l=0.13u ; vcasn to the cascode gate while run
@@ -74,30 +82,12 @@ xm6          d6     n1    vss   vss   sg13_lv_nmos w=6u   l=0.6u ng=2  ; W6 6.05
 * ============================================================================
 * Compensation
 * ============================================================================
-* Cc is below the sizing's 0.50 pF because each 1 uA unit carries only about
-* 0.4 uA at ss_1v08_m20c. An earlier run with 0.50 pF and 0.54 uA a unit put
-* the loop crossing at 3.8 MHz in charge transfer. Rc puts the zero near the
-* second pole and holds the margin.
+* Cc is below the sizing's 0.50 pF. An earlier bias gave only 0.54 uA a unit
+* at ss_1v08_m20c, and with 0.50 pF the loop crossed at 3.8 MHz in charge
+* transfer. Each unit now carries about 0.78 uA there. Rc puts the zero near
+* the second pole and holds the margin.
 
 xcc          n1     nc    cap_cmim w=15.2u l=15.2u                   ; Cc 0.35 pF, top plate on n1
 xrc          nc     out   vss   rppd w=0.5u l=56u                    ; Rc 29 kohm, sizing Rc 13.9 kohm
-
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-cw_n1        n1     vss   3f   ; wire-load estimate
-cw_n2        n2     vss   3f   ; wire-load estimate
-cw_tail      tail   vss   3f   ; wire-load estimate
-cw_pbias     pbias  vss   5f   ; wire-load estimate, runs to every PMOS source
-cw_nc        nc     vss   2f   ; wire-load estimate
-cw_d7        d7     vss   2f   ; wire-load estimate
-cw_d6        d6     vss   2f   ; wire-load estimate
-cw_out       out    vss   5f   ; wire-load estimate
-cw_run       run    vss   2f   ; wire-load estimate
-cw_runb      runb   vss   2f   ; wire-load estimate
-cw_onb       onb    vss   3f   ; wire-load estimate
-cw_vcasn     vcasn  vss   2f   ; wire-load estimate
-cw_gcas      gcas   vss   2f   ; wire-load estimate
 
 .ends ota

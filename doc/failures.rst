@@ -239,3 +239,57 @@ Fix
    ss_1v08_m20c, 1.58 uA at tt and 2.54 uA at ff_1v32_85c, and active power
    at tt rose from 33.3 to 36.5 uW. At ss_1v08_m20c an OTA unit now carries
    0.41 uA, against 0.46 uA before.
+
+12. V1 stepped at reset release
+===============================
+
+What failed
+   In CI's run of commit ee892cc the first integrator moved from VSG to 23,
+   14 and 17 mV above it at tt, ss_1v08_m20c and ff_1v32_85c in the phase 1
+   right after RST fell, before any charge transfer. The wake bench printed
+   state errors at release of 21.8 mV (V1) and -12.1 mV (OUT) at tt.
+
+Cause
+   The sequencer drops RST at a CLK rising edge, and the reset driver
+   followed it at once, about 6 ns before P2 opened. The second stage,
+   leaving HOLD, kicked V1 by about 80 mV and the floating vg1 followed it
+   through CA. P2 still tied the input and feedback top plates (ta, 10
+   units) to vg1, so ta rose 40 to 76 mV with it, and when P2 opened those
+   plates carried about 25 fC away. Phase 1 then reset ta to VVG and the
+   charge was lost. A wake deck at tt with every node of the release
+   written at 2 ns steps showed this sequence.
+
+Fix
+   The biquad's reset driver is a latch, rsth = ON and (RST or rsth and not
+   P1D). It holds the reset until P1D rises, when vg1 and vg2 see only their
+   integrating capacitors, so the restart kick leaves no charge behind. ON
+   stays in series, so in power-down the reset switches are still open. In
+   the same deck V1 then sat at +1.4 mV in that phase 1 (the OTA's own
+   offset is 1.0 mV), and the wake bench, run by ``signoff sim`` at tt and
+   ss_1v08_m20c, gave state errors of 1.6 and 0.35 mV at tt and 2.0 and
+   0.73 mV at ss_1v08_m20c, with the wake-up 0.5 us shorter (15.87 us).
+
+13. Loop bench read a dead loop at a crossing
+=============================================
+
+What failed
+   ``make crossings`` at ff_1v32_85c with res and cap wcs gave no ota_gain or
+   ota_pm in phase 2 of both integrators: the loop gain was -138 dB at every
+   frequency, so the unity-gain measure found nothing. The operating-point
+   check had passed, with the output within 0.1 mV of VSG.
+
+Cause
+   The reset latch of entry 12 is bistable while P2 is held, because its
+   holding branch conducts whenever P1D is low. The operating point settled
+   with the reset closed, so the reset switches held each output at VSG and
+   the OTAs sat in HOLD. A nodeset on the latch did not hold it, because
+   ngspice reached this operating point only by gmin stepping.
+
+Fix
+   A bench source in the loop deck keeps rsth at its released level, and the
+   run prints ``release_na``, the current in that source, and refuses to give
+   a loop figure unless it is under 50 nA, that is, unless the latch itself
+   agrees with the released state. At the same crossing and at tt the source
+   carried 0.71 and 0.05 nA and every loop figure was measured (ota_gain at
+   least 75.3 dB, ota_pm at least 71.6 deg). The check runs in every loop
+   run of the sign-off.

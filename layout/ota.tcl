@@ -1,0 +1,645 @@
+# ----------------------------------------------------------------------------
+# layout/ota.tcl   Magic layout of the Miller OTA
+# ----------------------------------------------------------------------------
+
+# ============================================================================
+# Device sizes, as in cells/ota.spice
+# ============================================================================
+# w is the total width over nf fingers, in um.
+
+#            name          type  w     l     nf
+set sizes {
+             xinv_on_p     pmos  0.30  0.13  1
+             xinv_on_n     nmos  0.15  0.13  1
+             xinv_hold_p   pmos  0.30  0.13  1
+             xinv_hold_n   nmos  0.15  0.13  1
+             xnand_p1      pmos  0.30  0.13  1
+             xnand_p2      pmos  0.30  0.13  1
+             xnand_n1      nmos  0.30  0.13  1
+             xnand_n2      nmos  0.30  0.13  1
+             xinv_run_p    pmos  0.30  0.13  1
+             xinv_run_n    nmos  0.15  0.13  1
+             xbias_diode   pmos  2.25  2     1
+             xbias_series  nmos  1     0.13  1
+             xbias_pullup  pmos  0.3   0.13  1
+             xcas_stack    pmos  1.5   2     1
+             xcas_src      pmos  1.5   2     1
+             xcas_switch   pmos  0.3   0.13  1
+             xcas_diode    nmos  0.15  5     1
+             xcas_pass_n   nmos  0.3   0.13  1
+             xcas_pass_p   pmos  0.3   0.13  1
+             xcas_pull     nmos  0.15  0.13  1
+             xtail         pmos  4.5   2     3
+             xtail_switch  pmos  2     0.13  1
+             xm1           pmos  12    1     4
+             xm2           pmos  12    1     4
+             xm3           nmos  3     2     2
+             xm4           nmos  3     2     2
+             xm7           pmos  12    2     8
+             xm7_switch    pmos  3     0.13  1
+             xm6_cascode   nmos  4     0.5   2
+             xm6           nmos  6     0.6   2
+}
+
+#            name  w     l
+set cc_size {15.2  15.2}
+set rc_size {0.5   56}
+
+# ============================================================================
+# Connections, drain gate source as in cells/ota.spice
+# ============================================================================
+
+set nets {
+             xinv_on_p     {onb   on    vdda}
+             xinv_on_n     {onb   on    vss}
+             xinv_hold_p   {holdb hold  vdda}
+             xinv_hold_n   {holdb hold  vss}
+             xnand_p1      {runb  on    vdda}
+             xnand_p2      {runb  holdb vdda}
+             xnand_n1      {runb  on    nand}
+             xnand_n2      {nand  holdb vss}
+             xinv_run_p    {run   runb  vdda}
+             xinv_run_n    {run   runb  vss}
+             xbias_diode   {pbias pbias vdda}
+             xbias_series  {pbias on    ib}
+             xbias_pullup  {pbias on    vdda}
+             xcas_stack    {vcy   pbias vdda}
+             xcas_src      {vcx   pbias vcy}
+             xcas_switch   {vcasn onb   vcx}
+             xcas_diode    {vcasn vcasn vss}
+             xcas_pass_n   {gcas  run   vcasn}
+             xcas_pass_p   {gcas  runb  vcasn}
+             xcas_pull     {gcas  runb  vss}
+             xtail         {tailx pbias vdda}
+             xtail_switch  {tail  onb   tailx}
+             xm7           {d7    pbias vdda}
+             xm7_switch    {out   runb  d7}
+             xm6_cascode   {out   gcas  d6}
+             xm6           {d6    n1    vss}
+}
+
+# Placement, left to right. The input pair and the NMOS mirror are drawn
+# apart, below. Each dummy is one VDDA-tied finger of xtail's size, at the
+# ends of the bias mirrors.
+set prow {
+    dummy xbias_diode xtail xm7 xcas_stack xcas_src dummy
+    xtail_switch xm7_switch xbias_pullup xcas_switch xcas_pass_p
+    xinv_on_p xinv_hold_p xnand_p1 xnand_p2 xinv_run_p
+}
+set nrow {
+    xm6 xm6_cascode xbias_series xcas_diode xcas_pass_n xcas_pull
+    xinv_on_n xinv_hold_n xnand_n1 xnand_n2 xinv_run_n
+}
+
+# ============================================================================
+# Drawing rules
+# ============================================================================
+# Wires are 0.3 um wide, so that every via of 0.2 um has 0.05 um of metal
+# around it. Pads of 0.3 by 0.5 um meet the minimum metal area.
+
+set wire       0.30
+set track      0.60
+set device_gap 1.20
+set well_gap   2.00
+set out_file   build/layout/ota.gds
+
+foreach {name type w l nf} $sizes {
+    dict set size $name [list $type $w $l $nf]
+}
+foreach {name device_nets} $nets {
+    dict set conn $name $device_nets
+}
+
+proc fmt {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2 {net ""}} {
+    global shapes
+    set x1 [fmt $x1]; set y1 [fmt $y1]; set x2 [fmt $x2]; set y2 [fmt $y2]
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    if {$net ne ""} {
+        lappend shapes [list $layer $x1 $y1 $x2 $y2 $net]
+    }
+}
+
+proc pad {layer x y net {width 0.3} {height 0.5}} {
+    set hw [expr {$width / 2.0}]
+    set hh [expr {$height / 2.0}]
+    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}] $net
+}
+
+proc via {level x y net} {
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Vias from metal low up to metal high at one point, with a pad on every
+# metal above metal1. Pads on a track lie along it.
+proc stack {x y low high net {along vertical}} {
+    if {$along eq "vertical"} {
+        set size {0.3 0.5}
+    } else {
+        set size {0.5 0.3}
+    }
+    for {set level $low} {$level <= $high} {incr level} {
+        if {$level < $high} {
+            via $level $x $y $net
+        }
+        if {$level > 1} {
+            pad m$level $x $y $net {*}$size
+        }
+    }
+}
+
+proc vwire {layer x y1 y2 net} {
+    global wire
+    set hw [expr {$wire / 2.0}]
+    rect $layer [expr {$x - $hw}] [expr {min($y1, $y2) - $hw}] \
+        [expr {$x + $hw}] [expr {max($y1, $y2) + $hw}] $net
+}
+
+proc hwire {layer y x1 x2 net} {
+    global wire
+    set hw [expr {$wire / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $hw}] [expr {$y - $hw}] \
+        [expr {max($x1, $x2) + $hw}] [expr {$y + $hw}] $net
+}
+
+# ============================================================================
+# Device generators
+# ============================================================================
+
+# Position of a label in a cell, or {} if it has none.
+proc label_at {cell name} {
+    load $cell
+    box values 9999um 9999um 9999um 9999um
+    findlabel $name
+    set where [box values]
+    if {[lindex $where 0] >= 9999} {
+        return {}
+    }
+    return [lrange $where 0 1]
+}
+
+# One MOS cell from the kit's generator, with its gate contacts on the side
+# that faces the routing channel. Returns the cell and its geometry.
+proc mos_cell {type finger_w l nf side same_gate} {
+    global cells
+    set key [list $type $finger_w $l $nf $side $same_gate]
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+    set topc [expr {$side eq "top"}]
+    set botc [expr {$side eq "bottom"}]
+    set conn_gates [expr {$same_gate && $nf > 1}]
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type \
+        w $finger_w l $l nf $nf guard 0 topc $topc botc $botc \
+        viasrc 0 viadrn 0 viagate 0 conn_gates $conn_gates doports 1]
+    load $cell
+    select top cell
+    set bbox [box values]
+    if {$nf == 1} {
+        set first [label_at $cell D]
+        set gate [label_at $cell G]
+    } else {
+        set first [label_at $cell D0]
+        set gate [label_at $cell G]
+        if {$gate eq {}} {
+            set gate [label_at $cell G0]
+        }
+    }
+    set pitch [expr {2.0 * ([lindex $gate 0] - [lindex $first 0])}]
+    set geometry [list cell $cell bbox $bbox first $first gate $gate pitch $pitch]
+    dict set cells $key $geometry
+    return $geometry
+}
+
+# Places a MOS strip with its left edge at x and its gate contacts at
+# gate_y. contacts and gates list the net of every diffusion contact and
+# every finger. Returns the right edge.
+proc place_mos {name type finger_w l contacts gates x gate_y row {layer ""}} {
+    global top terminals
+    set nf [llength $gates]
+    set same_gate [expr {[llength [lsort -unique $gates]] == 1}]
+    set side [expr {$row eq "p" ? "bottom" : "top"}]
+    set geometry [mos_cell $type $finger_w $l $nf $side $same_gate]
+    set bbox [dict get $geometry bbox]
+    set first [dict get $geometry first]
+    set gate [dict get $geometry gate]
+    set pitch [dict get $geometry pitch]
+
+    set origin_x [fmt [expr {$x - [lindex $bbox 0]}]]
+    set origin_y [fmt [expr {$gate_y - [lindex $gate 1]}]]
+    load $top
+    box values 0 0 0 0
+    getcell [dict get $geometry cell] child 0 0 parent ${origin_x}um ${origin_y}um
+    identify $name
+
+    set contact_y [expr {$origin_y + [lindex $first 1]}]
+    set contact_x0 [expr {$origin_x + [lindex $first 0]}]
+    set away [expr {$row eq "p" ? 1 : -1}]
+
+    # diffusion contacts
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$contact_x0 + $k * $pitch}]
+        lappend terminals [list [lindex $contacts $k] contact $cx $contact_y $row $away $layer]
+    }
+
+    # gates, grouped by net
+    set k 0
+    while {$k < $nf} {
+        set net [lindex $gates $k]
+        set last $k
+        while {$last + 1 < $nf && [lindex $gates [expr {$last + 1}]] eq $net} {
+            incr last
+        }
+        set gx0 [expr {$contact_x0 + ($k + 0.5) * $pitch}]
+        set gx1 [expr {$contact_x0 + ($last + 0.5) * $pitch}]
+        set outer {}
+        if {$k == 0 && [lindex $contacts 0] eq $net} {
+            set outer 0
+        } elseif {$last == $nf - 1 && [lindex $contacts $nf] eq $net} {
+            set outer $nf
+        }
+        if {$outer ne {}} {
+            # gate tied to its outer contact, for dummies and diodes; one
+            # block of metal, so that no notch is left between them
+            set cx [expr {$contact_x0 + $outer * $pitch}]
+            set gx [expr {$outer == 0 ? $gx0 : $gx1}]
+            rect m1 [expr {min($cx - 0.13, $gx)}] [expr {min($gate_y - 0.13, $contact_y)}] \
+                [expr {max($cx + 0.13, $gx)}] [expr {max($gate_y + 0.13, $contact_y)}] $net
+        } else {
+            if {$gx1 > $gx0} {
+                rect m1 [expr {$gx0 - 0.1}] [expr {$gate_y - 0.08}] \
+                    [expr {$gx1 + 0.1}] [expr {$gate_y + 0.08}] $net
+            }
+            if {$pitch >= 1.02} {
+                set tap_x $gx0
+                set tap_y $gate_y
+            } else {
+                # short gates leave no room for a via between the
+                # contacts, so the gate steps towards the channel and
+                # out to the left
+                set tap_x [expr {$contact_x0 - 0.6}]
+                set tap_y [expr {$gate_y - 0.55 * $away}]
+                rect m1 [expr {$gx0 - 0.08}] [expr {min($gate_y, $tap_y)}] \
+                    [expr {$gx0 + 0.08}] [expr {max($gate_y, $tap_y)}] $net
+                rect m1 $tap_x [expr {$tap_y - 0.08}] [expr {$gx0 + 0.08}] [expr {$tap_y + 0.08}] $net
+            }
+            pad m1 $tap_x $tap_y $net 0.3 0.3
+            lappend terminals [list $net gate $tap_x $tap_y $row 0 $layer]
+        }
+        set k [expr {$last + 1}]
+    }
+    return [expr {$origin_x + [lindex $bbox 2]}]
+}
+
+proc place_device {name x gate_y row} {
+    global size conn
+    lassign [dict get $size $name] type w l nf
+    lassign [dict get $conn $name] drain gate source
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$k % 2 == 0 ? $drain : $source}]
+    }
+    set gates [lrepeat $nf $gate]
+    return [place_mos $name $type [expr {double($w) / $nf}] $l $contacts $gates $x $gate_y $row]
+}
+
+# ============================================================================
+# Start
+# ============================================================================
+
+set top ota
+set cells [dict create]
+set shapes {}
+set terminals {}
+cellname create $top
+load $top
+units microns
+snap internal
+
+# Channel between the rows: the PMOS row's gate contacts sit at p_gate_y,
+# the NMOS row's at n_gate_y. The tracks are filled in below.
+set n_gate_y 0.0
+
+# Every net but the supplies gets its own track in the channel.
+set channel_nets {}
+foreach {name device_nets} $nets {
+    foreach net $device_nets {
+        if {$net ni {vdda vss}} {
+            lappend channel_nets $net
+        }
+    }
+}
+set channel_nets [lsort -unique [concat $channel_nets {inp inn n1 n2 tail out}]]
+set channel_bottom [expr {$n_gate_y + 1.2}]
+set p_gate_y [fmt [expr {$channel_bottom + [llength $channel_nets] * $track + 0.8}]]
+
+# ============================================================================
+# Input pair
+# ============================================================================
+# Two strips in one NWell tied to tail, each with a dummy at both ends:
+# xm1 xm1 xm2 xm2 above xm2 xm2 xm1 xm1, so both halves share one centroid.
+# The upper strip reaches the channel on Metal5, over the lower one.
+
+lassign [dict get $size xm1] type pair_w pair_l pair_nf
+set half [expr {$pair_nf / 2}]
+proc pair_strip {first second} {
+    global half
+    set drains [dict create xm1 n1 xm2 n2]
+    set inputs [dict create xm1 inp xm2 inn]
+    set contacts {tail}
+    set gates {tail}
+    foreach device [list $first $second] {
+        for {set k 0} {$k < $half} {incr k} {
+            lappend contacts [expr {$k % 2 == 0 ? "tail" : [dict get $drains $device]}]
+            lappend gates [dict get $inputs $device]
+        }
+    }
+    lappend contacts tail tail
+    lappend gates tail
+    return [list $contacts $gates]
+}
+
+set pair_x 0.0
+lassign [pair_strip xm2 xm1] contacts gates
+set pair_right [place_mos xpair_lower pmos [expr {double($pair_w) / $pair_nf}] $pair_l \
+    $contacts $gates $pair_x $p_gate_y p]
+set strip [mos_cell pmos [expr {double($pair_w) / $pair_nf}] $pair_l [llength $gates] bottom 0]
+set strip_bbox [dict get $strip bbox]
+set strip_gate [lindex [dict get $strip gate] 1]
+set strip_height [expr {[lindex $strip_bbox 3] - [lindex $strip_bbox 1]}]
+set upper_gate_y [fmt [expr {$p_gate_y + $strip_height + 1.0}]]
+lassign [pair_strip xm1 xm2] contacts gates
+set upper_first [llength $terminals]
+place_mos xpair_upper pmos [expr {double($pair_w) / $pair_nf}] $pair_l \
+    $contacts $gates $pair_x $upper_gate_y p m5
+set pair_top [expr {$upper_gate_y - $strip_gate + [lindex $strip_bbox 3]}]
+set pair_bottom [expr {$p_gate_y - $strip_gate + [lindex $strip_bbox 1]}]
+
+# well tie along the top, fed from the upper strip's end contact
+set tie_y [expr {$pair_top + 0.5}]
+rect nsd [expr {$pair_x + 0.4}] [expr {$tie_y - 0.3}] [expr {$pair_right - 0.4}] [expr {$tie_y + 0.3}]
+rect nsc [expr {$pair_x + 0.5}] [expr {$tie_y - 0.2}] [expr {$pair_right - 0.5}] [expr {$tie_y + 0.2}]
+rect m1 [expr {$pair_x + 0.5}] [expr {$tie_y - 0.25}] [expr {$pair_right - 0.5}] [expr {$tie_y + 0.25}] tail
+lassign [lindex $terminals $upper_first] net kind tie_x tie_from
+rect m1 [expr {$tie_x - 0.13}] $tie_from [expr {$tie_x + 0.13}] $tie_y tail
+rect nwell $pair_x $pair_bottom $pair_right [expr {$tie_y + 0.6}]
+
+# ============================================================================
+# PMOS row: bias mirrors, switches and logic
+# ============================================================================
+
+set x [expr {$pair_right + $well_gap}]
+set p_left $x
+set p_top $p_gate_y
+set p_bottom $p_gate_y
+lassign [dict get $size xtail] type unit_w unit_l unit_nf
+set unit_w [expr {double($unit_w) / $unit_nf}]
+set dummies 0
+foreach name $prow {
+    if {$name eq "dummy"} {
+        # dummies sit closer, as they need no gate tap beside them
+        if {$x > $p_left} {
+            set x [expr {$x - $device_gap + 0.4}]
+        }
+        set x [place_mos xbias_dummy[incr dummies] pmos $unit_w $unit_l {vdda vdda} {vdda} $x $p_gate_y p]
+        set x [expr {$x + ($dummies == 1 ? 0.4 : $device_gap)}]
+        continue
+    }
+    set x [expr {[place_device $name $x $p_gate_y p] + $device_gap}]
+    lassign [dict get $size $name] type w l nf
+    set geometry [mos_cell $type [expr {double($w) / $nf}] $l $nf bottom 1]
+    set bbox [dict get $geometry bbox]
+    set p_top [expr {max($p_top, $p_gate_y - [lindex [dict get $geometry gate] 1] + [lindex $bbox 3])}]
+    set p_bottom [expr {min($p_bottom, $p_gate_y - [lindex [dict get $geometry gate] 1] + [lindex $bbox 1])}]
+}
+set p_right [expr {$x - $device_gap}]
+set vdda_y [expr {$p_top + 0.9}]
+
+# ============================================================================
+# NMOS row: mirror, second stage, cascode bias and logic
+# ============================================================================
+# The mirror is xm3 xm4 xm4 xm3 with separate dummies at both ends, all
+# tied to VSS. The row starts right of the pair, whose Metal5 stacks in the
+# channel carry Metal4 pads.
+
+lassign [dict get $size xm3] type mirror_w mirror_l mirror_nf
+set finger [expr {double($mirror_w) / $mirror_nf}]
+set x [expr {$pair_right + 1.0}]
+set n_left $x
+set x [expr {[place_mos xmirror_dummy_left nmos $finger $mirror_l {vss vss} {vss} $x $n_gate_y n] + 0.4}]
+set contacts {n2 vss n1 vss n2}
+set gates    {n2 n2 n2 n2}
+set x [expr {[place_mos xmirror nmos $finger $mirror_l $contacts $gates $x $n_gate_y n] + 0.4}]
+set x [expr {[place_mos xmirror_dummy_right nmos $finger $mirror_l {vss vss} {vss} $x $n_gate_y n] + $device_gap}]
+set n_bottom 0.0
+foreach name $nrow {
+    set x [expr {[place_device $name $x $n_gate_y n] + $device_gap}]
+}
+set n_right [expr {$x - $device_gap}]
+load $top
+select top cell
+foreach name [concat xmirror_dummy_left xmirror $nrow] {
+    select cell $name
+    set n_bottom [expr {min($n_bottom, [lindex [box values] 1])}]
+}
+select clear
+set vss_y [expr {$n_bottom - 0.9}]
+
+# ============================================================================
+# Rc and Cc
+# ============================================================================
+# Rc lies across the top, above the VDDA rail, and comes down on Metal5 to
+# the out track and to Cc, which sits right of the NMOS row.
+
+lassign $rc_size rc_w rc_l
+set rc_cell [magic::gencell_makecell sg13g2::rppd w $rc_w l $rc_l guard 0 bar 0 doports 1]
+load $top
+box values 0 0 0 0
+getcell $rc_cell 90 child 0 0 parent 0um 0um
+identify xrc
+select cell xrc
+set rc_bbox [box values]
+set rc_x [fmt $p_left]
+set rc_y [fmt [expr {$vdda_y + 2.0}]]
+move to ${rc_x}um ${rc_y}um
+select cell xrc
+set rc_bbox [box values]
+select clear
+set rc_end_y [expr {([lindex $rc_bbox 1] + [lindex $rc_bbox 3]) / 2.0}]
+set rc_left [expr {[lindex $rc_bbox 0] + 0.15}]
+set rc_right [expr {[lindex $rc_bbox 2] - 0.15}]
+lappend terminals [list out rc $rc_left $rc_end_y e 0 m5]
+
+lassign $cc_size cc_w cc_l
+set cc_cell [magic::gencell_makecell sg13g2::cap_cmim w $cc_w l $cc_l doports 1]
+load $cc_cell
+select top cell
+set cc_bbox [box values]
+set cc_x [fmt [expr {$n_right + 2.0 - [lindex $cc_bbox 0]}]]
+set cc_y [fmt [expr {$n_gate_y - 0.5 - [lindex $cc_bbox 3]}]]
+load $top
+box values 0 0 0 0
+getcell $cc_cell child 0 0 parent ${cc_x}um ${cc_y}um
+identify xcc
+
+# nc: Rc's right end down into the bottom plate
+set join_y [expr {$cc_y + [lindex $cc_bbox 3] - 1.0}]
+stack $rc_right $rc_end_y 2 5 nc
+vwire m5 $rc_right $rc_end_y $join_y nc
+hwire m5 $join_y $rc_right $cc_x nc
+
+# n1: top plate out on TopMetal1, down to Metal5 right of the bottom plate
+set via_x [expr {$cc_x + [lindex $cc_bbox 2] + 2.5}]
+rect m6 $cc_x [expr {$cc_y - 1.0}] [expr {$via_x + 1.0}] [expr {$cc_y + 1.0}] n1
+rect via5 [expr {$via_x - 0.5}] [expr {$cc_y - 0.5}] [expr {$via_x + 0.5}] [expr {$cc_y + 0.5}]
+rect m5 [expr {$via_x - 0.7}] [expr {$cc_y - 0.7}] [expr {$via_x + 0.7}] [expr {$cc_y + 0.7}] n1
+lappend terminals [list n1 cc $via_x $cc_y e 0 m5]
+
+# ============================================================================
+# Supply rails and ties
+# ============================================================================
+
+proc rail {net y x1 x2 diffusion contact} {
+    rect $diffusion $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}] $net
+}
+rail vdda $vdda_y $p_left $p_right nsd nsc
+rect nwell [expr {$p_left - 0.4}] [expr {$p_bottom - 0.2}] [expr {$p_right + 0.4}] [expr {$vdda_y + 0.9}]
+rail vss $vss_y $n_left $n_right psd psc
+
+# ============================================================================
+# Channel
+# ============================================================================
+# Tracks run on Metal3. The PMOS row comes down on Metal2 (the upper pair
+# strip on Metal5), the NMOS row comes up on Metal4.
+
+# nets that only the NMOS row uses take the lowest tracks
+set order {}
+foreach net $channel_nets {
+    set p 0
+    set all 0
+    foreach terminal $terminals {
+        if {[lindex $terminal 0] eq $net} {
+            incr all
+            if {[lindex $terminal 4] eq "p"} {
+                incr p
+            }
+        }
+    }
+    lappend order [list $net [expr {$all ? double($p) / $all : 0.5}]]
+}
+set index 0
+foreach item [lsort -real -index 1 $order] {
+    set net [lindex $item 0]
+    dict set track_y $net [fmt [expr {$channel_bottom + 0.3 + $index * $track}]]
+    dict set track_x $net {}
+    incr index
+}
+
+foreach terminal $terminals {
+    lassign $terminal net kind x y row away layer
+    if {$net eq "vdda"} {
+        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$vdda_y - 0.5}] vdda
+        continue
+    }
+    if {$net eq "vss"} {
+        rect m1 [expr {$x - 0.13}] [expr {$vss_y + 0.5}] [expr {$x + 0.13}] $y vss
+        continue
+    }
+    set ty [dict get $track_y $net]
+    dict lappend track_x $net $x
+    if {$kind eq "contact"} {
+        # metal1 grown away from the gate contacts, so the via has its
+        # overlap without nearing them
+        set y0 [expr {$y - 0.08 * $away}]
+        set y1 [expr {$y + 0.3 * $away}]
+        rect m1 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}] $net
+        set y [expr {$y + 0.12 * $away}]
+    }
+    if {$row eq "p" && $layer eq ""} {
+        via 1 $x $y $net
+        vwire m2 $x $y $ty $net
+        via 2 $x $ty $net
+    } elseif {$row eq "p"} {
+        stack $x $y 1 5 $net
+        vwire m5 $x $y $ty $net
+        stack $x $ty 3 5 $net horizontal
+    } elseif {$row eq "n"} {
+        stack $x $y 1 4 $net
+        vwire m4 $x $y $ty $net
+        via 3 $x $ty $net
+    } else {
+        if {$kind eq "rc"} {
+            # Rc's ends carry the generator's own Via1
+            stack $x $y 2 5 $net
+        }
+        vwire m5 $x $y $ty $net
+        stack $x $ty 3 5 $net horizontal
+    }
+}
+
+foreach net [dict keys $track_y] {
+    set xs [lsort -real [dict get $track_x $net]]
+    hwire m3 [dict get $track_y $net] [lindex $xs 0] [expr {max([lindex $xs end], [lindex $xs 0] + 0.3)}] $net
+}
+
+# ============================================================================
+# Ports
+# ============================================================================
+
+proc port_label {name layer x y index} {
+    box values [fmt [expr {$x - 0.1}]]um [fmt [expr {$y - 0.1}]]um [fmt [expr {$x + 0.1}]]um [fmt [expr {$y + 0.1}]]um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+set index 1
+foreach name {inp inn out ib on hold} {
+    set xs [lsort -real [dict get $track_x $name]]
+    port_label $name m3 [lindex $xs 0] [dict get $track_y $name] $index
+    incr index
+}
+port_label vdda m1 [expr {$p_left + 0.3}] $vdda_y $index
+port_label vss m1 [expr {$n_left + 0.3}] $vss_y [incr index]
+
+# ============================================================================
+# Own spacing check and output
+# ============================================================================
+# Catches wires of this script that come too close on one metal; the kit's
+# DRC deck judges the whole layout.
+
+set spacing {m1 0.18 m2 0.21 m3 0.21 m4 0.21 m5 0.21 m6 1.64}
+set faults 0
+set count [llength $shapes]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $shapes $i] layer ax1 ay1 ax2 ay2 anet
+    set gap [dict get $spacing $layer]
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $shapes $j] other bx1 by1 bx2 by2 bnet
+        if {$other ne $layer || $anet eq $bnet} {
+            continue
+        }
+        if {$bx1 < $ax2 + $gap - 0.001 && $ax1 < $bx2 + $gap - 0.001 &&
+            $by1 < $ay2 + $gap - 0.001 && $ay1 < $by2 + $gap - 0.001} {
+            puts stderr "too close on $layer: $anet ($ax1 $ay1 $ax2 $ay2) and $bnet ($bx1 $by1 $bx2 $by2)"
+            incr faults
+        }
+    }
+}
+if {$faults > 0} {
+    puts stderr "ota.tcl: $faults wire conflicts"
+    quit -noprompt
+}
+
+load $top
+select top cell
+puts "ota.tcl: bounding box [box values]"
+file mkdir [file dirname $out_file]
+gds write $out_file
+quit -noprompt
