@@ -19,7 +19,10 @@ xdut  in out vsg vvg clk en ready vdda vddd 0 birch_lowpass
 * solution, and with the trapezoidal method it finished at every corner.
 .option method=trap
 
-.tran 10n 34u
+* tstop is longer in perturbation runs that raise EN a second time.
+.param tstop = 34u
+
+.tran 10n {tstop}
 
 .control
 set wr_singlescale

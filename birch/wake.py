@@ -2,6 +2,7 @@
 # birch/wake.py   wake-up time and READY margin from the wake bench
 # ----------------------------------------------------------------------------
 
+import argparse
 from pathlib import Path
 
 import numpy as np
@@ -53,22 +54,30 @@ def settled_offset(instants, node, reference, after, count=4):
     return float(np.mean(node[chosen] - reference[chosen]))
 
 
-def main():
+def enable_instant(rises, last=False):
+    """The EN rising edge that the wake-up counts from: the only one, or with last the last one."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size == 0 or (rises.size > 1 and not last):
+        raise waveform.WaveformError(f"EN rose {rises.size} times, expected once")
+    return float(rises[-1])
+
+
+def main(last_enable=False):
     folder = waveform.run_folder()
     time, (output, reference, source, phase2, enable, ready, vddd, reset, first,
            ground1, ground2, virtual) = waveform.read(
         folder / "wake.dat", ["v(out)", "v(vsg)", "v(in_s)", "p2", "v(en)", "v(ready)", "v(vddd)", "rst", "v1",
                               "vg1", "vg2", "v(vvg)"])
     supply = float(np.median(vddd))
-    enabled = waveform.crossings(time, enable, supply / 2, falling=False)
+    enabled = enable_instant(waveform.crossings(time, enable, supply / 2, falling=False), last_enable)
     readied = waveform.crossings(time, ready, supply / 2, falling=False)
-    if enabled.size != 1:
-        raise waveform.WaveformError(f"EN rose {enabled.size} times, expected once")
     if readied.size != 1:
         raise waveform.WaveformError(f"READY rose {readied.size} times, expected once")
+    if readied[0] < enabled:
+        raise waveform.WaveformError("READY rose before the EN edge that the wake-up counts from")
 
     instants = waveform.end_of_phase(time, phase2)
-    instants = instants[instants > enabled[0]]
+    instants = instants[instants > enabled]
     if instants.size < 20:
         raise waveform.WaveformError("too few phase-2 samples after EN")
     samples = waveform.at(time, output - reference, instants)
@@ -76,13 +85,13 @@ def main():
 
     # final value from the last microsecond of samples
     final = float(np.mean(samples[-2:]))
-    wake = settling_time(instants, samples, final, enabled[0], SETTLE_FRACTION * abs(final))
-    ready_time = readied[0] - enabled[0]
+    wake = settling_time(instants, samples, final, enabled, SETTLE_FRACTION * abs(final))
+    ready_time = readied[0] - enabled
 
     # state error: each integrator after the first whole phase 2 from release,
     # against the ideal charge transfer of the capacitor arrays
     released = waveform.crossings(time, reset, supply / 2, falling=True)
-    released = released[released > enabled[0]]
+    released = released[released > enabled]
     if released.size != 1:
         raise waveform.WaveformError(f"RST fell {released.size} times after EN, expected once")
     starts = waveform.crossings(time, phase2, 0.5 * (phase2.max() + phase2.min()), falling=False)
@@ -106,7 +115,7 @@ def main():
     print(f"ready_us = {ready_time * 1e6:.6g}")
     print(f"ready_margin_us = {(ready_time - wake) * 1e6:.6g}")
     print(f"final_gain = {final / step:.6g}")
-    print(f"release_us = {(released[0] - enabled[0]) * 1e6:.6g}")
+    print(f"release_us = {(released[0] - enabled) * 1e6:.6g}")
     print(f"v1_error_mv = {first_error * 1e3:.6g}")
     print(f"out_error_mv = {second_error * 1e3:.6g}")
     print(f"vos1_mv = {offsets[0] * 1e3:.6g}")
@@ -114,4 +123,8 @@ def main():
 
 
 if __name__ == "__main__":
-    waveform.run_measure(main, "wake")
+    parser = argparse.ArgumentParser(prog="python3 -m birch.wake")
+    parser.add_argument("--last-enable", action="store_true",
+                        help="count from the last EN rising edge, for runs that drop and raise EN again")
+    arguments = parser.parse_args()
+    waveform.run_measure(lambda: main(arguments.last_enable), "wake")

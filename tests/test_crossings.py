@@ -77,3 +77,19 @@ def test_a_run_without_figures_is_a_miss():
                        "and other figures rest on it"[:100])]
     _, missed = crossings.document([("ff_1v08_85c", 0, text)], ["loop"], "make crossings")
     assert ("ff_1v08_85c", "loop integrator=1 phase=2", "no figures") in missed
+
+
+def test_figures_are_read_from_the_run_logs(tmp_path):
+    run = tmp_path / "spec" / "loop" / "ff_1v08_85c_integrator_2_phase_1"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Circuit: run\nloop_db[0] = 3\nop_ok = 1.0000000000e+00\npm_deg = 6.5e+01\n")
+    other = tmp_path / "spec" / "clockgen" / "ff_1v08_85c"
+    other.mkdir(parents=True)
+    (other / "run.log").write_text("off_ok = 0\n")
+    (other / "post.log").write_text("nonoverlap_ns = 0.5\n")
+    figures = crossings.read_runs(tmp_path, "ff_1v08_85c")
+    assert figures[("loop", "pm_deg")] == [("integrator=2 phase=1", 65.0)]
+    assert ("loop", "loop_db") not in figures
+    status = {(line[0], line[1]): line[5] for line in crossings.judge(figures, ["clockgen"])}
+    assert status[("clockgen", "nonoverlap_ns")] == "missed"
+    assert status[("clockgen", "pd_levels_ok")] == "not measured"

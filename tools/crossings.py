@@ -29,8 +29,8 @@ BENCHES = ("ota_open", "loop", "bias", "clockgen", "switch_ron", "sequencer_gate
 BLOCK_LIMITS = {
     ("ota_open", "op_ok"):           (1, None, "operating point within 5 mV of VSG"),
     ("ota_open", "gain_db"):         (60, None, "OTA DC gain of the specification"),
-    ("ota_open", "pm_half_deg"):     (55, None, "OTA phase margin of the specification"),
-    ("ota_open", "pm_unity_deg"):    (55, None, "OTA phase margin of the specification"),
+    ("ota_open", "pm_half_deg"):     (55, None, "the specification's OTA phase margin, on the bench's feedback of 0.5 into 2 pF"),
+    ("ota_open", "pm_unity_deg"):    (55, None, "the specification's OTA phase margin, on the bench's feedback of 1 into 1.3 pF"),
     ("ota_open", "pd_na"):           (None, 50, "power-down budget of one OTA"),
     ("loop", "op_ok"):               (1, None, "operating point within 5 mV of VSG and VVG"),
     ("bias", "start_off"):           (1, None, "bias off before ON rises"),
@@ -88,6 +88,35 @@ def parse(text, corner):
     return figures, rows, failed
 
 
+PRINTED = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_runs(folder, corner):
+    """Figures that each run of one corner printed in its run.log and post.log.
+
+    signoff's own summary line cuts a long list of figures short, so the
+    logs of the runs are read as well. The condition is the run folder's
+    name less the corner.
+    """
+    figures = {}
+    for run in sorted(Path(folder).glob(f"spec/*/{corner}*")):
+        if not run.is_dir():
+            continue
+        suffix = run.name[len(corner):].strip("_")
+        if suffix.startswith("sample"):
+            continue
+        conditions = re.sub(r"([a-z]+)_([-\w.]+?)(?=_[a-z]|$)", r"\1=\2", suffix).replace("_", " ")
+        for log in ("run.log", "post.log"):
+            path = run / log
+            if not path.is_file():
+                continue
+            for line in path.read_text(errors="replace").splitlines():
+                if found := PRINTED.match(line):
+                    figures.setdefault((run.parent.name, found["name"]), []).append(
+                        (conditions, float(found["value"])))
+    return figures
+
+
 def judge(figures, benches):
     """(bench, figure, condition, limit, value, status) of each block figure."""
     lines = []
@@ -130,7 +159,7 @@ def rst_table(title, header, lines):
     return "\n".join(text) + "\n"
 
 
-def document(results, benches, command):
+def document(results, benches, command, out=None):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -155,6 +184,9 @@ def document(results, benches, command):
     missed = []
     for number, (corner, code, text) in enumerate(results, start=1):
         figures, rows, failed = parse(text, corner)
+        logged = read_runs(out / corner, corner) if out else {}
+        for key, found in logged.items():
+            figures[key] = found
         lines = judge(figures, benches)
         row_lines = [(row["row"], row["where"] or corner, row["limit"], f"{row['value']} {row['unit']}".strip(),
                       row["status"]) for row in rows]
@@ -190,6 +222,7 @@ def main():
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "crossings.rst")
+    parser.add_argument("--no-run", action="store_true", help="document the runs already in --out")
     args = parser.parse_args()
     corners = [corner for corner in args.corners.split(",") if corner]
     benches = [bench for bench in args.benches.split(",") if bench]
@@ -198,11 +231,19 @@ def main():
     if args.jobs < 1:
         sys.exit("crossings: --jobs must be 1 or more")
 
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda corner: run_corner(corner, benches, args.out), corners))
+    if args.no_run:
+        results = []
+        for corner in corners:
+            log = args.out / corner / "sim.log"
+            if not log.is_file():
+                sys.exit(f"crossings: {log} is missing, run without --no-run first")
+            results.append((corner, 0, log.read_text()))
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(lambda corner: run_corner(corner, benches, args.out), corners))
     command = "make crossings"
     try:
-        text, missed = document(results, benches, command)
+        text, missed = document(results, benches, command, args.out)
     except CrossingError as error:
         sys.exit(f"crossings: {error}")
     args.doc.write_text(text)
