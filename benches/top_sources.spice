@@ -1,12 +1,13 @@
 * ----------------------------------------------------------------------------
 * top_sources.spice   bench clock, enable and digital supply of the macro
 * ----------------------------------------------------------------------------
-* EN rises at 2.13 us, away from any CLK edge, through 1 kohm with a 1 ns edge.
+* EN rises at 2.35 us, 100 ns after a CLK falling edge, through 1 kohm with a
+* 1 ns edge.
 * A second EN pulse (low at tdrop for tlow, then high again) is placed at 1 s,
 * after the end of every run, unless a perturbation run sets tdrop.
 
 .param fclk  = 2e6
-.param ten   = 2.13u
+.param ten   = 2.35u
 .param tdrop = 1
 .param tlow  = 0.5u
 

@@ -293,3 +293,99 @@ Fix
    carried 0.71 and 0.05 nA and every loop figure was measured (ota_gain at
    least 75.3 dB, ota_pm at least 71.6 deg). The check runs in every loop
    run of the sign-off.
+
+14. Bias current capped in the OTA's bias branch
+================================================
+
+What failed
+   The bias outputs gave 0.61, 1.58 and 2.54 uA at ss_1v08_m20c, tt and
+   ff_1v32_85c, a spread of 4.2 against about 1.9 for the 1/R law of a
+   constant-gm reference (CI of commit ee892cc).
+
+Cause
+   Two faults added up. In each OTA the PMOS series switch between the bias
+   diode and the ib pin had its source at PBIAS, about 0.55 V below its
+   well, and passed at most 0.59 uA at ss_1v08_m20c with 0.1 V on the pin.
+   In the bias cell the sink cascodes took their gate from PG and left each
+   sink drain at about 0.1 V against 0.33 V on the NMOS diode. The OTA's
+   half-unit cascode-bias branch also ran 8 to 16% over its ratio.
+
+Fix
+   The series switch is an NMOS gated by ON (1.17 uA at ss_1v08_m20c with
+   0.47 V on the pin), the bias core runs in weak inversion with K = 8, a
+   diode stacked on the unit NMOS gives every cascode gate, so the K device
+   and both sinks sit at the diode's drain voltage, and the OTA's
+   cascode-bias branch is two unit fingers in series. ``signoff sim`` of the
+   bias bench gave 1.17, 1.61 and 2.23 uA (spread 1.90) and mirror errors
+   from -1.0 to +5.1%. The first version of the new bench read start_us
+   6.0 us at tt, because its 2% band covered the HOLD fall, which dips the
+   ib pin current for under 0.55 us. The band now covers the HOLD-high
+   window alone.
+
+15. Layout script faults on the way to a clean match
+====================================================
+
+What failed
+   ``signoff extract signoff/ota.toml ota`` saw the NMOS mirror and M7 with
+   1 um fingers instead of 1.5 um, then reported "rppd: 0 in the layout",
+   and the first KLayout DRC run found 19 M1.d, 23 M1.b, 2 V1.a and 1 M3.d
+   violations.
+
+Cause
+   Tcl divided whole numbers (3/2 gave 1). Magic writes rppd without the
+   EXTBlock layer. Metal1 pads on the contacts came within 0.16 um of the
+   gate-contact metal and were 0.086 um2 in area, the script's Via1 at Rc
+   overlapped the one that the rppd generator draws, and a one-terminal
+   Metal3 track was 0.09 um2.
+
+Fix
+   Widths are divided as doubles, ``layout/extblock.py`` covers the pSD
+   shapes over SalBlock with EXTBlock and fails unless it writes exactly one
+   shape, the contact pads grow away from the gate contact (0.26 um by
+   0.38 um), the stacks at Rc start at Metal2, and every track is at least
+   0.6 um long. ``signoff run signoff/ota.toml`` then found no DRC
+   violation and an LVS match of 32 devices and 8 ports.
+
+16. Whole-macro NaN traced to the simulator
+===========================================
+
+What failed
+   After the bias and reset changes the whole-macro decks stopped more often
+   on the NaN of entry 10. With EN at 2.13 us, ``signoff sim`` of the wake
+   deck stopped at ff_1v32_85c with the trapezoidal method (20.5 us) and at
+   tt with Gear (17.75 us), and two of eight mismatch samples at tt stopped
+   with the trapezoidal method. ``make perturb`` stopped the wake deck at tt
+   with EN at 2.1 us and the function deck at tt with EN at 2.0, 2.1 and
+   2.45 us (doc/perturbation.rst).
+
+Cause
+   A frozen copy of the wake deck of commit 803e905 at ss_1v08_m20c
+   (tests/cases/nan_clock_edge) stops at 6.50054 us on every run. Every node
+   of the last accepted time point is finite (1.44 V at most). At a CLK
+   edge, Newton iterates in the sequencer's flip-flop nodes swing by tens of
+   volts, since the kit's PSP model has no voltage limiting, and at such
+   voltages PSP returns NaN (a single transistor gave 1e15 A at -1e9 V and
+   no operating point at -1e10 V). ngspice then retries the rejected step
+   without restoring the last accepted solution, and the OSDI devices are
+   evaluated at the leftover iterate, which holds NaN, so every retry fails
+   down to a step of 1e-20 s. The built-in models predict from their own
+   history and do not see it. A rebuilt r3_cmc model with checks on its
+   outputs saw NaN only in its inputs, so rppd is cleared, and turning off
+   PSP's induced gate noise changed nothing. VSG is named only as the first
+   free node.
+
+Attempts
+   A PSP compiled by the project cannot stand in, because ngspice keeps the
+   first OSDI library registered under a model name and signoff loads the
+   kit's first. The repair belongs in ngspice (restore the accepted solution
+   before a retry). Gear in the wake deck stopped tt at 17.75 us with EN at
+   2.13 us. The trapezoidal method stopped ff_1v32_85c with EN at 2.13 us.
+
+Fix
+   None at the cause. The case stays in tests/cases as a strict expected
+   failure of ``make test``. The sign-off decks keep the option set of
+   entry 10, and EN rises at 2.35 us, 100 ns after a CLK falling edge, the
+   one instant of ``make perturb`` at which the wake deck finished at the
+   three corners and the function deck at tt and ss_1v08_m20c. This is a
+   choice by trial, as in entry 10, so a change to the macro can bring the
+   failure back, and each stop is listed in doc/perturbation.rst.

@@ -47,9 +47,27 @@ prewarped at 97.5 kHz. The capacitor arrays hold 56 unit cap_cmim capacitors
 | damping (delay-free) | 6 | 0.545 |
 
 The reset holds each integrating capacitor at the zero-signal charge while RST
-and ON are both high. RST also drives each OTA's HOLD input, which turns off
-the second stage alone. In power-down the reset switches are open, so neither
-reference has a path to VSS.
+and ON are both high. The same reset line drives each OTA's HOLD input, which
+turns off the second stage alone. The reset driver is a latch that holds the
+reset after RST falls until the late phase 1 (P1D) rises, when each
+virtual-ground node sees only its integrating capacitor, so the restarting
+second stage leaves no charge behind. In power-down the reset switches are
+open, so neither reference has a path to VSS.
+
+The constant-gm bias runs its beta multiplier in weak inversion (K = 8), so
+its current follows kT/q over R. A diode stacked on the unit NMOS gives every
+cascode gate, so the K device and both output sinks sit at the diode's drain
+voltage. Each OTA receives its bias current through an NMOS switch that ON
+closes.
+
+The OTA is drawn in Magic from the kit's device generators and every
+transistor row simulates its extracted netlist (capacitance only) in both
+integrators. The input pair is common-centroid in its own NWell tied to the
+tail, the NMOS mirror is interdigitated, and the bias mirrors sit side by side
+at one length with dummies at each end. The core measures about 86 um by
+42 um (3645 um2 from the LVS check).
+
+![OTA layout](doc/ota_layout.png)
 
 ## 2. Ports
 
@@ -76,7 +94,7 @@ netlist, which Yosys synthesises from SystemVerilog and
 
 | Block | File |
 |-------|------|
-| OTA | cells/ota.spice |
+| OTA | cells/ota.spice, layout/ota.tcl (layout) |
 | Constant-gm bias | cells/bias.spice |
 | Clock generator | cells/clockgen.spice |
 | Transmission gate, NMOS switch | cells/tgate.spice, cells/nswitch.spice |
@@ -130,25 +148,39 @@ Two commands set up and run the macro on a machine with the tools below:
 
 ```
 make sim CORNER=tt      # whole filter at one corner (tt, ss or ss_1v08_m20c, ff or ff_1v32_85c)
-make test               # unit tests of the sizing, measures and netlist tools
+make test               # unit tests, then the LU.b and wide-metal measurement of the drawn OTA
 ```
 
 Both first install the Python packages of `requirements.txt` (`make
-setup`), synthesise the sequencer and write the bench netlists (`make
-build`). `make size CORNER=...` sizes the OTA, and `make signoff` runs the
-whole sign-off. CI (`.ci/run`) installs what it uses, builds, runs `make
-test`, runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+setup`), synthesise the sequencer, write the bench netlists and draw the OTA
+(`make build`, which runs `make layout`). The other targets are below.
+
+| Target | What it does |
+|--------|--------------|
+| `make size CORNER=...` | sizes the OTA |
+| `make layout` | draws the OTA (build/layout/ota.gds) and its picture (doc/ota_layout.png) |
+| `make rules` | the project's own LU.b and wide-metal spacing measurement of that GDS |
+| `make signoff` | the whole sign-off of the macro |
+| `make crossings` | each block's shortest bench at the corner crossings, writes doc/crossings.rst |
+| `make perturb` | the whole-macro benches with EN moved and toggled, writes doc/perturbation.rst |
+
+CI (`.ci/run`) installs what it uses, builds, runs `make test`, runs `signoff
+run` on each configuration in `signoff/` (the macro, then the drawn OTA), and
+prints `signoff/pending`.
 
 The project needs these tools: the IHP SG13G2 PDK under `$PDK_ROOT`,
-ngspice, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy, pytest
-and Matplotlib, and `signoff`, the sign-off command. `signoff run` judges the
-macro against the locked limits in `signoff/birch_lowpass.limits.toml`. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failure is listed in `signoff/pending`, which is the one list
-of unmet figures and of parts not built yet.
+ngspice, Yosys with read_slang, Icarus Verilog, Magic, Python 3 with NumPy,
+pytest, Matplotlib and the klayout module, and `signoff`, the sign-off
+command. `signoff run` judges the macro against the locked limits in
+`signoff/birch_lowpass.limits.toml`, and the drawn OTA against its own rows in
+`signoff/ota.toml`. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is listed in
+`signoff/pending`, which is the one list of unmet figures and of parts not
+built yet.
 
 ## 6. Documents
 
 The review of the plan is in `doc/design_review.rst`, and each design failure
-met on the way, with its cause and fix, in `doc/failures.rst`.
+met on the way, with its cause and fix, in `doc/failures.rst`. The runs at
+the corner crossings are in `doc/crossings.rst`, and the whole-macro runs
+with EN moved and toggled in `doc/perturbation.rst`.
