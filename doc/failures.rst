@@ -384,8 +384,12 @@ Attempts
 Fix
    None at the cause. The case stays in tests/cases as a strict expected
    failure of ``make test``. The sign-off decks keep the option set of
-   entry 10, and EN rises at 2.35 us, 100 ns after a CLK falling edge, the
-   one instant of ``make perturb`` at which the wake deck finished at the
-   three corners and the function deck at tt and ss_1v08_m20c. This is a
+   entry 10, and EN rises at 2.35 us, 100 ns after a CLK falling edge. At
+   that instant ``make perturb`` finished the wake deck at the three corners
+   and the function deck at tt and ss_1v08_m20c (2.25 us did too, but it is
+   a CLK edge, and the function deck at ff_1v32_85c was not run). This is a
    choice by trial, as in entry 10, so a change to the macro can bring the
-   failure back, and each stop is listed in doc/perturbation.rst.
+   failure back, and each stop is listed in doc/perturbation.rst. In the CI
+   run of commit 7f1ac10 every nominal run finished, and 2 of the 8 wake
+   mismatch samples at tt still stopped (at 7.25 and 21.25 us), so those
+   two rows stand in signoff/pending with a ``tool:`` reason.

@@ -104,43 +104,98 @@ netlist, which Yosys synthesises from SystemVerilog and
 
 ## 4. Results
 
-Every row measured so far is met at every corner, as the table below
-shows. Where a row runs at several conditions of one corner (clock phase,
-integrator, clock level), the table gives the worst of them. All figures come
-from the schematic netlists, as no block is drawn yet, in the CI run of
-commit ee892cc on 8 cores, whose `signoff run` took 1044 s (the whole CI run
-took 17 minutes). `tools/results_table.py` wrote the table from that run's
+Every row of the specification built so far is met at every corner, as the
+table below shows. Where a row runs at several conditions of one corner
+(clock phase, integrator, clock level), the table gives the worst of them.
+Every bench simulates the OTA from its drawn layout, extracted with its
+wiring capacitance, in both integrators, and every other block from its
+schematic. All figures come from the CI run of commit 7f1ac10 on a clean
+clone with 8 cores. `tools/results_table.py` wrote the table from that run's
 `spec/values.csv`. The row offset_sigma is the standard deviation of 24
 mismatch samples at tt, and function_typ and active_power are specified at
-tt alone.
+tt alone. The row ready_margin and those below it are the project's own.
+In the Netlist column, signoff's values.csv says schematic for every row,
+while the run's netlists folder holds the OTA as extracted by Magic, so the
+column names the OTA's source.
 
 | Row | Limit | tt | ss_1v08_m20c | ff_1v32_85c | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| f3db | 92 to 108 | 99.36 | 99.4 | 99.38 | kHz | schematic |
-| gain_dc | -0.5 to 0.5 | -0.0338 | -0.0248 | -0.03039 | dB | schematic |
-| function_typ | -0.5 to 0.5 | -0.002791 |  |  | dB | schematic |
-| ota_gain | at least 60 | 77.72 | 82.1 | 75.38 | dB | schematic |
-| ota_pm | at least 55 | 70.66 | 63.92 | 67.79 | deg | schematic |
-| active_power | at most 80 | 36.55 |  |  | uW | schematic |
-| pd_current | at most 0.5 | 0.001847 | 0.0001955 | 0.05279 | uA | schematic |
-| bias_startup | at most 4 | 0.2433 | 0.04944 | 0.04197 | us | schematic |
-| wake_up | at most 20 | 16.37 | 16.38 | 16.37 | us | schematic |
-| offset_sigma | at most 5 | 3.747 |  |  | mV | schematic |
-| ready_margin | at least 0 | 2.996 | 2.995 | 2.996 | us | schematic |
-| pd_current_no_vddd | at most 0.5 | 0.002126 | 0.0002121 | 0.05779 | uA | schematic |
-| bias_ripple | at most 5 | 0.1689 | 0.03374 | 0.03942 | mV | schematic |
-| pd_references | at most 0.025 | 0.001102 | 4.669e-05 | 0.01926 | uA | schematic |
+| f3db | 92 to 108 | 99.42 | 99.44 | 99.44 | kHz | OTA extracted |
+| gain_dc | -0.5 to 0.5 | 0.002197 | 0.002353 | 0.003511 | dB | OTA extracted |
+| function_typ | -0.5 to 0.5 | -0.00264 |  |  | dB | OTA extracted |
+| ota_gain | at least 60 | 77.61 | 82.62 | 75.33 | dB | OTA extracted |
+| ota_pm | at least 55 | 67.67 | 72.1 | 62.82 | deg | OTA extracted |
+| active_power | at most 80 | 37.26 |  |  | uW | OTA extracted |
+| pd_current | at most 0.5 | 0.002373 | 0.0004551 | 0.04799 | uA | OTA extracted |
+| bias_startup | at most 4 | 0.212 | 1.103 | 0.2411 | us | OTA extracted |
+| wake_up | at most 20 | 15.65 | 15.66 | 15.65 | us | OTA extracted |
+| offset_sigma | at most 5 | 4.007 |  |  | mV | OTA extracted |
+| ready_margin | at least 0 | 3.496 | 3.495 | 3.496 | us | OTA extracted |
+| pd_current_no_vddd | at most 0.5 | 0.002648 | 0.0004623 | 0.05321 | uA | OTA extracted |
+| bias_ripple | at most 5 | 0.009392 | 0.001661 | 0.01006 | mV | OTA extracted |
+| pd_references | at most 0.025 | 0.001344 | 0.0001317 | 0.01964 | uA | OTA extracted |
+| response_start | at least 1 | 1 | 1 | 1 |  | OTA extracted |
+| offset_start | at least 1 | 1 |  |  |  | OTA extracted |
+| bias_ratio1 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | OTA extracted |
+| bias_ratio2 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | OTA extracted |
+| ota_ratio1 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | OTA extracted |
+| ota_ratio2 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | OTA extracted |
 
-The verdict of that run is SIGNOFF OPEN. The rows and parts not built yet
-(the Python model with its thd and model_agreement rows, the sequencer's
-Icarus bench and flow, the OTA layout, the datasheet and the planted
-faults) are listed in `signoff/pending`.
+The drawn OTA alone (`signoff run signoff/ota.toml`, same CI run) has no DRC
+violation, matches its schematic in LVS (32 devices, 8 ports), covers
+3645 um2 and carries 192 fF of extracted wiring. Its open-loop DC gain in the
+charge-transfer load is 76.8, 82.6 and 74.2 dB at tt, ss_1v08_m20c and
+ff_1v32_85c (at least 60 dB). The project's own measurement (`make rules`)
+finds no LU.b and no wide-metal spacing violation in it. Note that the
+open-loop bench's phase margin with a feedback of 1 into 1.3 pF is only
+50.5 deg at ff_1v32_85c, which no row holds, because the filter's own loops,
+with the loads of each phase, keep at least 62.8 deg (ota_pm).
 
-The benches that run the whole macro with its sequencer (function and wake)
-have stopped now and then at a CLK edge on a NaN in the simulator's solution,
-whose source is not found. The present netlists and options finish every
-such run of the sign-off, but a later change can bring the failure back, as
-`doc/failures.rst` describes.
+The same run gave the bias and loop figures below. The tail current is the
+tail's share of each OTA's VDDA current less its IB current, read with HOLD
+high, and the crossings are the integrator loops' unity-gain frequencies
+from the loop bench.
+
+| Figure | tt | ss_1v08_m20c | ff_1v32_85c | Unit |
+|--------|----|--------------|-------------|------|
+| OTA tail current | 3.32 | 2.37 | 4.69 | uA |
+| Loop crossing, integrator 1, phase 1 | 20.9 | 16.8 | 25.1 | MHz |
+| Loop crossing, integrator 1, phase 2 | 10.6 | 8.65 | 12.9 | MHz |
+| Loop crossing, integrator 2, phase 1 | 12.7 | 10.7 | 14.9 | MHz |
+| Loop crossing, integrator 2, phase 2 | 10.2 | 8.57 | 12.1 | MHz |
+
+The wake bench with 8 mismatch samples at tt finished 6 of them, each with a
+wake-up of 15.65 us and a READY margin of 3.50 us. Each OTA's own offset took
+both signs among them (vos1 from -1.83 to 1.96 mV, vos2 from -0.80 to
+3.94 mV). The other 2 samples stopped on the simulator fault described
+below, and the two mismatch rows are listed in `signoff/pending` with that
+reason.
+
+`signoff run` of the macro took 926 s and that of the OTA 14 s. The run
+times of each bench in that run are given below, each run on one thread
+with up to 8 side by side. The function deck sets the wall time.
+
+| Bench | Runs | Minutes a run |
+|-------|------|---------------|
+| function | 1 | 15.2 |
+| wake | 11 | 0.9 to 5.8 |
+| offset | 24 | 1.1 to 1.2 |
+| response | 3 | 2.5 to 2.6 |
+| loop, bias, powerdown | 21 | 0.2 at most |
+
+The verdict of that run is SIGNOFF OPEN for both configurations. The rows and
+parts not built yet (the Python model with its thd and model_agreement rows,
+the sequencer's Icarus bench and flow, the datasheet and two planted faults)
+and the rows that the tools cannot serve are listed in `signoff/pending`.
+
+The whole-macro benches (function and wake) can stop at a CLK edge on a NaN
+that ngspice keeps across the retries of a rejected step, after the kit's
+PSP model was evaluated at a diverged Newton iterate. The project cannot
+mend this simulator fault. EN rises at 2.35 us in these decks, at which
+`make perturb` finished the wake deck at the three corners and the function
+deck at tt and ss_1v08_m20c, and `doc/perturbation.rst` lists the runs that
+stopped. `doc/failures.rst`
+(entries 10 and 16) gives the details.
 
 ## 5. Use
 
