@@ -28,7 +28,7 @@ xmp1 na   pg vcore vdda sg13_lv_pmos w=4u   l=2u   ng=1  ; mirror 1:1
 xmp2 pg   pg vcore vdda sg13_lv_pmos w=4u   l=2u   ng=1
 xdc  na   na ng    vss  sg13_lv_nmos w=2.5u l=0.5u ng=1  ; cascode gate, one unit of cascode
 xmn1 ng   ng vss   vss  sg13_lv_nmos w=5u   l=1u   ng=1  ; unit
-xcn2 pg   na kn    vss  sg13_lv_nmos w=20u  l=0.5u ng=8  ; K units of cascode, source at NG plus IR
+xcn2 pg   na kn    vss  sg13_lv_nmos w=20u  l=0.5u ng=8  ; K units of cascode, source at the NG voltage as xdc
 xmn2 kn   ng rs    vss  sg13_lv_nmos w=40u  l=1u   ng=8  ; K = 8 units
 
 * R sets the current, about 118 kohm in four segments

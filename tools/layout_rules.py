@@ -9,8 +9,8 @@ substrate tie (P+ Activ outside an NWell). Wide-metal spacing: 0.22 um on
 Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside a
 line wider than 0.39 um, each over a parallel run above 1 um; 0.6 um on
 Metal1 to Metal5 where width and run pass 10 um; 5 um on TopMetal2 beside a
-line wider than 5 um over a run above 50 um (SG13G2 Layout Rules, sections
-Latch-up, Metal1, Metaln and TopMetal2)."""
+line wider than 5 um over a run above 50 um. The limits are the kit's rule
+LU.b and its wide-metal spacing rules as the specification states them."""
 
 import argparse
 import sys
