@@ -12,7 +12,7 @@ corner_ss := ss_1v08_m20c
 corner_ff := ff_1v32_85c
 CORNER_NAME := $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: all setup build size sequencer sequencer-update bench layout sim test signoff crossings perturb clean
+.PHONY: all setup build size sequencer sequencer-update bench layout sim test signoff crossings perturb clean datasheet flow sequencer-bench model thd-check
 
 all: build
 
@@ -83,6 +83,46 @@ build/layout/ota.gds: layout/ota.tcl layout/extblock.py layout/plot_layout.py
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "make layout: Magic wrote no $@"; exit 1; }
 	$(PYTHON) layout/extblock.py $@ 1
 	$(PYTHON) layout/plot_layout.py $@ doc/ota_layout.png
+
+# ============================================================================
+# Datasheet
+# ============================================================================
+
+# Reads the last whole sign-off run in build/signoff and stops if it is
+# missing, partial or made from other files than the checkout.
+datasheet: setup
+	$(PYTHON) tools/datasheet.py
+
+# ============================================================================
+# Sequencer logic
+# ============================================================================
+
+# Icarus benches of the RTL and its netlist, and the stock OpenROAD flow;
+# each prints the figures that signoff judges.
+sequencer-bench:
+	$(PYTHON) -m birch.sequencer_bench
+
+flow:
+	bash flow/run_flow.sh
+
+# ============================================================================
+# Behavioural model
+# ============================================================================
+
+# Block simulations, a transistor response run and the model at one corner
+model: setup layout
+	signoff sim $(CONFIG) model --corner $(CORNER_NAME) --out build/model/$(CORNER_NAME)
+
+# Transistor tone runs of the core at tt and ss_1v08_m20c, side by side,
+# against the harmonics of the model; outside CI, about 15 minutes. Run
+# make model at both corners first.
+THD_CONFIG := benches/model/thd_check.toml
+
+thd-check: setup layout
+	signoff sim $(THD_CONFIG) thd_check --corner tt --out build/thd_check/tt & typical=$$!; \
+	signoff sim $(THD_CONFIG) thd_check --corner ss_1v08_m20c --out build/thd_check/ss_1v08_m20c & slow=$$!; \
+	wait $$typical && wait $$slow
+	$(PYTHON) -m birch.thd_check --compare build/thd_check build/model tt ss_1v08_m20c
 
 # ============================================================================
 # Simulation and tests

@@ -393,3 +393,36 @@ Fix
    run of commit 7f1ac10 every nominal run finished, and 2 of the 8 wake
    mismatch samples at tt still stopped (at 7.25 and 21.25 us), so those
    two rows stand in signoff/pending with a ``tool:`` reason.
+
+17. No OTA slip moves the model's THD past its row
+==================================================
+
+What failed
+   A planted fault was to be a slip in the OTA that lifts the model's THD
+   above -50 dBc, so that the thd row catches it. No such slip was found.
+
+Cause
+   The model's THD comes from the OTA's static gain over the +/- 0.2 V
+   swing, which the filter loops suppress: the gain at the edge of the swing
+   must fall to about 40 dB before the THD reaches -50 dBc. The 20 kHz tone
+   moves each output by only 13 mV a clock, so slips that starve the
+   current or the bandwidth do not slew in the model either.
+
+Attempts
+   Each was run with the model bench at ss_1v08_m20c, in a copy with the
+   schematic and layout patched and the layout drawn again.
+
+   1. xcas_diode at L 50 um for 5 um (cascode gate too high): -69.2 dBc.
+   2. xm7 drawn as one unit finger for eight: -93.9 dBc at ss_1v08_m20c and
+      -94.9 dBc at tt. The transistor run's -3 dB frequency fell to 89.4 kHz
+      at ss_1v08_m20c against 99.35 kHz from the model (error 11.1%).
+   3. Seven more slips screened on the schematic OTA (the DC sweep redone,
+      the other parameters kept): -74.1 to -94.9 dBc (doc/model.rst,
+      section 6).
+
+Fix
+   None for the THD row. The second attempt is planted as the fault
+   output_source_one_unit, which fails the model_agreement row, a figure of
+   the model. The model leaves out what the starved output stage does to the
+   transistor response, and that cause was not traced. The fault aimed at
+   the THD row stays in signoff/pending as fault_model_thd.

@@ -1,0 +1,3 @@
+loop: datasheet test case
+.include ../cells/amp.spice
+.end

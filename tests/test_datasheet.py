@@ -1,0 +1,266 @@
+# ----------------------------------------------------------------------------
+# tests/test_datasheet.py   datasheet from a whole sign-off run
+# ----------------------------------------------------------------------------
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "datasheet"
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet
+
+
+@pytest.fixture
+def checkout(tmp_path):
+    """The test case as a checkout with its whole run and a signoff sim folder in build/signoff."""
+    for folder in ("signoff", "cells", "benches"):
+        shutil.copytree(CASE / folder, tmp_path / folder)
+    whole = tmp_path / "build" / "signoff" / "tiny"
+    (whole / "spec").mkdir(parents=True)
+    shutil.copy(CASE / "run" / "tiny" / "report.json", whole / "report.json")
+    shutil.copy(CASE / "run" / "tiny" / "values.csv", whole / "spec" / "values.csv")
+    single = tmp_path / "build" / "signoff" / "tiny.sim.gain" / "spec"
+    single.mkdir(parents=True)
+    shutil.copy(CASE / "run" / "tiny.sim.gain" / "values.csv", single / "values.csv")
+    return tmp_path
+
+
+def load(root):
+    pending = datasheet.read_pending(root / "signoff" / "pending")
+    return datasheet.Run(root, root / "build", "tiny", "signoff/tiny.toml", pending)
+
+
+def cells(root, row, corner):
+    text = datasheet.spec_table([load(root)])
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [row, corner] or words[:3] == [row, "(stretch)", corner]:
+            return line
+    raise AssertionError(f"no line for {row} at {corner}")
+
+
+def values_path(root):
+    return root / "build" / "signoff" / "tiny" / "spec" / "values.csv"
+
+
+def edit_values(root, drop=None, swap=None):
+    lines = values_path(root).read_text().splitlines()
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+    if swap:
+        lines = [line.replace(*swap) for line in lines]
+    values_path(root).write_text("\n".join(lines) + "\n")
+
+
+def edit_report(root, **changes):
+    path = root / "build" / "signoff" / "tiny" / "report.json"
+    report = json.loads(path.read_text())
+    for key, value in changes.items():
+        if value is None:
+            report.pop(key)
+        else:
+            report[key] = value
+    path.write_text(json.dumps(report))
+
+
+# ============================================================================
+# Complete run
+# ============================================================================
+
+def test_margin_of_a_min_row(checkout):
+    entry = load(checkout).row("gain")["corners"]
+    assert entry["tt"]["value"] == 75.0
+    assert entry["tt"]["margin"] == pytest.approx(15.0)
+    assert entry["ss_1v08_m20c"]["margin"] == pytest.approx(18.0)
+
+
+def test_margin_of_a_max_row(checkout):
+    entry = load(checkout).row("current")["corners"]
+    assert entry["tt"]["margin"] == pytest.approx(0.3)
+    assert entry["ss_1v08_m20c"]["margin"] == pytest.approx(-0.2)
+
+
+def test_table_lines(checkout):
+    assert cells(checkout, "gain", "tt").split() == [
+        "gain", "tt", "phase=1", "75", "dB", "min", "60", "15", "schematic,", "OTA", "extracted", "tiny"]
+    assert cells(checkout, "current", "ss_1v08_m20c").split()[2:7] == ["0.7", "uA", "max", "0.5", "-0.2"]
+
+
+@pytest.mark.parametrize("first, second, where", [("75.0", "80.0", "phase=1"), ("80.0", "75.0", "phase=2")])
+def test_worst_condition_in_either_order(checkout, first, second, where):
+    edit_values(checkout, drop="gain,tt")
+    with values_path(checkout).open("a") as handle:
+        handle.write(f"gain,tt phase=1,{first},dB,schematic\ngain,tt phase=2,{second},dB,schematic\n")
+    found = load(checkout).row("gain")["corners"]["tt"]
+    assert (found["value"], found["condition"]) == (75.0, where)
+
+
+def test_samples_show_their_statistic(checkout):
+    assert "sigma of 3 samples" in cells(checkout, "offset", "tt")
+    assert "worst of 2 samples" in cells(checkout, "start", "tt")
+
+
+def test_unbuilt_rows_are_not_measured(checkout):
+    assert "not measured" in cells(checkout, "thd", "ss_1v08_m20c")
+    assert "model" in cells(checkout, "thd", "ss_1v08_m20c")
+    assert "not measured" in cells(checkout, "noise", "tt")
+
+
+def test_pending_entries_sorted_by_cause(checkout):
+    text = datasheet.pending_text([load(checkout)], datasheet.read_pending(checkout / "signoff" / "pending"))
+    unbuilt, unmet = text.split("not met by the sign-off run")
+    assert "``thd`` (tiny, spec)" in unbuilt and "``noise_estimate``" in unbuilt
+    assert "``current`` (tiny, spec): tool: the leakage" in unmet
+    assert "thd" not in unmet and "current" not in unbuilt
+
+
+# ============================================================================
+# Partial run
+# ============================================================================
+
+def test_missing_report_fails(checkout):
+    (checkout / "build" / "signoff" / "tiny" / "report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="tiny/report.json: no report"):
+        load(checkout)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"verdict": None}, "no verdict"),
+    ({"verdict": "PARTIAL"}, "verdict PARTIAL"),
+    ({"not_run": ["spec"]}, "not run: spec"),
+])
+def test_partial_report_fails(checkout, changes, message):
+    edit_report(checkout, **changes)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        load(checkout)
+
+
+def test_row_missing_at_a_corner_fails(checkout):
+    edit_values(checkout, drop="settle,ss_1v08_m20c")
+    with pytest.raises(datasheet.DatasheetError, match="row settle has no value at ss_1v08_m20c, so the run is partial"):
+        load(checkout)
+
+
+def test_pending_row_missing_at_a_corner_is_not_measured(checkout):
+    edit_values(checkout, drop="current,ss_1v08_m20c")
+    assert "not measured" in cells(checkout, "current", "ss_1v08_m20c")
+    assert "0.2" in cells(checkout, "current", "tt")
+
+
+def test_condition_missing_at_a_corner_fails(checkout):
+    edit_values(checkout, drop="gain,ss_1v08_m20c phase=2")
+    with pytest.raises(datasheet.DatasheetError, match="no value at ss_1v08_m20c phase=2"):
+        load(checkout)
+
+
+def test_missing_sample_fails(checkout):
+    edit_values(checkout, drop="start,tt sample 2")
+    with pytest.raises(datasheet.DatasheetError, match="row start has no value at tt sample 2"):
+        load(checkout)
+
+
+def test_row_outside_the_configuration_fails(checkout):
+    with values_path(checkout).open("a") as handle:
+        handle.write("bandwidth,tt,12,MHz,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="row bandwidth is not in signoff/tiny.toml"):
+        load(checkout)
+
+
+def test_garbled_value_fails(checkout):
+    edit_values(checkout, swap=("0.7,uA", "n/a,uA"))
+    with pytest.raises(datasheet.DatasheetError, match="values.csv, line 7: value 'n/a' is not a number"):
+        load(checkout)
+
+
+# ============================================================================
+# Stale run
+# ============================================================================
+
+def test_changed_input_fails(checkout):
+    path = checkout / "cells" / "amp.spice"
+    path.write_text(path.read_text() + "* changed\n")
+    with pytest.raises(datasheet.DatasheetError, match=r"input benches/\.\./cells/amp.spice differs"):
+        load(checkout)
+
+
+def test_removed_input_fails(checkout):
+    (checkout / "benches" / "loop.sp").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="input benches/loop.sp is gone"):
+        load(checkout)
+
+
+# ============================================================================
+# Folders of signoff sim
+# ============================================================================
+
+def test_sim_values_are_never_read(checkout):
+    assert load(checkout).row("gain")["corners"]["tt"]["value"] == 75.0
+
+
+def test_whole_run_values_missing_fails_beside_sim_values(checkout):
+    values_path(checkout).unlink()
+    with pytest.raises(datasheet.DatasheetError, match="build/signoff/tiny/spec/values.csv: no values"):
+        load(checkout)
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def test_command_without_a_run_fails_plainly(tmp_path):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet.py"), "--root", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "build/signoff/birch_lowpass/report.json: no report" in done.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+# ============================================================================
+# Response plot
+# ============================================================================
+
+class Configured:
+    def __init__(self, benches):
+        self.name = "tiny"
+        self.configuration = {"corner": [{"name": "tt"}, {"name": "ss_1v08_m20c"}],
+                              "bench": [{"name": name} for name in benches]}
+
+
+def test_model_response_is_plotted(tmp_path):
+    for corner in ("tt", "ss_1v08_m20c"):
+        folder = tmp_path / "build" / "signoff" / "tiny" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "response.csv").write_text("frequency_hz,model_db,transistor_db\n0,0,0.01\n1e5,-3,-3.1\n1e6,-30,-31\n")
+    sources, has_model = datasheet.plot_response(tmp_path, tmp_path / "build", Configured(["loop", "model"]),
+                                                 tmp_path / "response.png", "test")
+    assert has_model and len(sources) == 2
+    assert (tmp_path / "response.png").stat().st_size > 1000
+
+
+def test_model_response_without_a_corner_fails(tmp_path):
+    folder = tmp_path / "build" / "signoff" / "tiny" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "response.csv").write_text("frequency_hz,model_db,transistor_db\n0,0,0\n")
+    with pytest.raises(datasheet.DatasheetError, match="model/ss_1v08_m20c/response.csv missing"):
+        datasheet.plot_response(tmp_path, tmp_path / "build", Configured(["model"]), tmp_path / "r.png", "test")
+
+
+def test_model_response_without_a_column_fails(tmp_path):
+    for corner in ("tt", "ss_1v08_m20c"):
+        folder = tmp_path / "build" / "signoff" / "tiny" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "response.csv").write_text("frequency_hz,model_db\n0,0\n1e5,-3\n")
+    with pytest.raises(datasheet.DatasheetError, match="no column transistor_db"):
+        datasheet.plot_response(tmp_path, tmp_path / "build", Configured(["model"]), tmp_path / "r.png", "test")
+
+
+def test_no_response_at_all_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no model response.csv and no response bench waveform"):
+        datasheet.plot_response(tmp_path, tmp_path / "build", Configured(["loop"]), tmp_path / "r.png", "test")

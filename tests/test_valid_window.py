@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# tests/test_valid_window.py   output dip and recovery in each phase
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from birch import valid_window, waveform
+
+SUPPLY = 1.2
+GROUND = 0.6
+STEP = 0.1
+PERIOD = valid_window.CLOCK_PERIOD
+FIRST = valid_window.CLOCK_FIRST
+READY = 5.2e-6
+STOP = 10e-6
+
+
+def run(dips=(0.010, 0.020), ramps=(100e-9, 40e-9), levels=(0.098, 0.0965), worst=None):
+    """Columns of an ideal macro: after each CLK edge OUT falls by the phase's dip and ramps back linearly.
+
+    worst = (phase, index, factor) scales the dip of one window after READY.
+    """
+    time = np.arange(0.0, STOP, 0.5e-9)
+    output = np.full(time.size, GROUND + levels[1])
+    count = 0
+    for rise in FIRST + PERIOD * np.arange(int(STOP / PERIOD)):
+        for phase, start in ((1, rise), (2, rise + PERIOD / 2)):
+            inside = (time >= start) & (time < start + PERIOD / 2)
+            dip = dips[phase - 1]
+            if start > READY and worst and worst[0] == phase:
+                count += 1
+                if count == worst[1]:
+                    dip *= worst[2]
+            shape = np.clip(1 - (time[inside] - start) / ramps[phase - 1], 0.0, 1.0)
+            output[inside] = GROUND + levels[phase - 1] - dip * shape
+
+    # P2 rises 20 ns after CLK falls and falls 10 ns after CLK rises, from 1.2 us on
+    delayed = (time - FIRST - 10e-9) % PERIOD
+    phase2 = np.where((delayed >= PERIOD / 2 + 10e-9) & (time > 1.2e-6), SUPPLY, 0.0)
+    ready = np.where(time >= READY, SUPPLY, 0.0)
+    return time, output, np.full(time.size, GROUND), np.full(time.size, GROUND + STEP), phase2, ready
+
+
+def figures(**options):
+    time, output, reference, source, phase2, ready = run(**options)
+    return valid_window.measure(time, output, reference, source, phase2, ready, SUPPLY)
+
+
+# ============================================================================
+# Known dips and recovery times
+# ============================================================================
+
+def test_dip_of_each_phase():
+    found = figures()
+    assert found["dip1_mv"] == pytest.approx(10.0, abs=0.05)
+    assert found["dip2_mv"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_recovery_of_each_phase():
+    # a ramp of 10 mV over 100 ns is within 1 mV after 90 ns, and one of 20 mV over 40 ns after 38 ns
+    found = figures()
+    assert found["recovery1_ns"] == pytest.approx(90.0, abs=0.5)
+    assert found["recovery2_ns"] == pytest.approx(38.0, abs=0.5)
+
+
+def test_levels_and_gain_error():
+    found = figures()
+    assert found["level1_mv"] == pytest.approx(98.0, abs=0.01)
+    assert found["level2_mv"] == pytest.approx(96.5, abs=0.01)
+    assert found["final_mv"] == pytest.approx(96.5, abs=0.01)
+    assert found["gain_error_pct"] == pytest.approx(-3.5, abs=0.01)
+
+
+def test_output_above_the_step_gives_a_positive_error():
+    found = figures(levels=(0.104, 0.1035))
+    assert found["gain_error_pct"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_no_dip_settles_at_once():
+    found = figures(dips=(0.0, 0.0), levels=(0.0965, 0.0965))
+    assert found["dip1_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["recovery2_ns"] == 0.0
+
+
+# ============================================================================
+# Worst window, in either place
+# ============================================================================
+
+@pytest.mark.parametrize("index", [1, 5])
+def test_worst_window_of_phase_2(index):
+    found = figures(worst=(2, index, 2.0))
+    assert found["dip2_mv"] == pytest.approx(40.0, abs=0.05)
+    assert found["dip1_mv"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_dips_before_ready_are_left_out():
+    time, output, reference, source, phase2, ready = run()
+    output = np.where(time < READY, output - 0.2, output)
+    found = valid_window.measure(time, output, reference, source, phase2, ready, SUPPLY)
+    assert found["dip1_mv"] == pytest.approx(10.0, abs=0.05)
+
+
+# ============================================================================
+# Missing or garbled input
+# ============================================================================
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError, match="no such waveform file"):
+        valid_window.read(tmp_path / "wake.dat")
+
+
+def test_missing_column_fails(tmp_path):
+    time, output, reference, source, phase2, ready = run()
+    lines = ["time v(out) v(vsg) v(in_s) v(ready) v(vddd)"]
+    lines += [f"{t:.9e} {o:.9e} {r:.9e} {s:.9e} {y:.9e} {SUPPLY}"
+              for t, o, r, s, y in zip(time[::50], output[::50], reference[::50], source[::50], ready[::50])]
+    (tmp_path / "wake.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(waveform.WaveformError, match="no column p2"):
+        valid_window.read(tmp_path / "wake.dat")
+
+
+def test_phase_2_off_the_bench_clock_fails():
+    time, output, reference, source, phase2, ready = run()
+    shifted = np.roll(phase2, int(100e-9 / 0.5e-9))
+    with pytest.raises(waveform.WaveformError, match="not within 50 ns of a CLK edge"):
+        valid_window.measure(time, output, reference, source, shifted, ready, SUPPLY)
+
+
+def test_no_ready_fails():
+    time, output, reference, source, phase2, ready = run()
+    with pytest.raises(waveform.WaveformError, match="READY rose 0 times"):
+        valid_window.measure(time, output, reference, source, phase2, ready * 0, SUPPLY)
+
+
+def test_run_ending_soon_after_ready_fails():
+    time, output, reference, source, phase2, ready = run()
+    keep = time < READY + 1.2e-6
+    with pytest.raises(waveform.WaveformError, match="windows after READY"):
+        valid_window.measure(time[keep], output[keep], reference[keep], source[keep], phase2[keep],
+                             ready[keep], SUPPLY)

@@ -101,6 +101,7 @@ netlist, which Yosys synthesises from SystemVerilog and
 | Biquad | cells/biquad.spice |
 | Top level | cells/birch_lowpass.spice |
 | Sequencer | rtl/sequencer.sv, cells/sequencer.spice (generated) |
+| Behavioural model | birch/model.py (Python), birch/model_bench.py (its sign-off bench) |
 
 ## 4. Results
 
@@ -218,15 +219,22 @@ setup`), synthesise the sequencer, write the bench netlists and draw the OTA
 | `make signoff` | the whole sign-off of the macro |
 | `make crossings` | each block's shortest bench at the corner crossings, writes doc/crossings.rst |
 | `make perturb` | the whole-macro benches with EN moved and toggled, writes doc/perturbation.rst |
+| `make model CORNER=...` | the model's block simulations, its own transistor response run and the model, at one corner (about 3.4 CPU-minutes) |
+| `make thd-check` | transistor tone runs at tt and ss_1v08_m20c against the model's harmonics, outside CI (about 12 minutes, after `make model` at both corners) |
+| `make sequencer-bench` | the sequencer's Icarus benches on the RTL and its netlist |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow and prints its slack and route violations (about 40 s on two threads) |
+| `make datasheet` | writes doc/datasheet.rst and its plots from the last whole sign-off run in build/signoff, and stops on a missing, partial or stale run |
 
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, runs `signoff
-run` on each configuration in `signoff/` (the macro, then the drawn OTA), and
-prints `signoff/pending`.
+run` on each configuration in `signoff/` (the macro, then the drawn OTA),
+builds the datasheet from those runs with `make datasheet`, and prints
+`signoff/pending`.
 
 The project needs these tools: the IHP SG13G2 PDK under `$PDK_ROOT`,
-ngspice, Yosys with read_slang, Icarus Verilog, Magic, Python 3 with NumPy,
-pytest, Matplotlib and the klayout module, and `signoff`, the sign-off
-command. `signoff run` judges the macro against the locked limits in
+ngspice, Yosys with read_slang, Icarus Verilog, Magic, OpenROAD with the
+stock OpenROAD flow under `$FLOW_HOME` (platform ihp-sg13g2), Python 3 with
+NumPy, pytest, Matplotlib and the klayout module, and `signoff`, the
+sign-off command. `signoff run` judges the macro against the locked limits in
 `signoff/birch_lowpass.limits.toml`, and the drawn OTA against its own rows in
 `signoff/ota.toml`. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in
@@ -235,7 +243,11 @@ built yet.
 
 ## 6. Documents
 
-The review of the plan is in `doc/design_review.rst`, and each design failure
+The datasheet is `doc/datasheet.rst`, which `make datasheet` generates from
+`doc/datasheet.in.rst` and the last whole sign-off run. The behavioural model,
+its parameters, its tone check against the transistors and the search for a
+model fault are in `doc/model.rst`. The review of the plan is in
+`doc/design_review.rst`, and each design failure
 met on the way, with its cause and fix, in `doc/failures.rst`. The runs at
 the corner crossings are in `doc/crossings.rst`, and the whole-macro runs
 with EN moved and toggled in `doc/perturbation.rst`.
