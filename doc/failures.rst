@@ -422,7 +422,49 @@ Attempts
 
 Fix
    None for the THD row. The second attempt is planted as the fault
-   output_source_one_unit, which fails the model_agreement row, a figure of
-   the model. The model leaves out what the starved output stage does to the
-   transistor response, and that cause was not traced. The fault aimed at
-   the THD row stays in signoff/pending as fault_model_thd.
+   output_source_one_unit, aimed at the model_agreement row, a figure of the
+   model. The model leaves out what the starved output stage does to the
+   transistor response, and that cause was not traced. In the CI run of
+   commit 65cb60c the fault moved model_agreement to 0.97% at tt and 11.1%
+   at ss_1v08_m20c, but at ff_1v32_85c the model bench's held-clock loop
+   found no valid operating point with the slip (op_ok 0) and the bench
+   stopped, so signoff counted the row as an error and not as a fail. The
+   fault stays in as a listed miss in signoff/pending. xm7 drawn as two unit
+   fingers moved model_agreement only to 1.16% at ss_1v08_m20c. The fault
+   aimed at the THD row stays in signoff/pending as fault_model_thd.
+
+18. Output noise above the stretch row
+======================================
+
+What failed
+   The model bench's output noise estimate is 391, 348 and 448 uVrms at tt,
+   ss_1v08_m20c and ff_1v32_85c (CI run of commit 65cb60c) against the
+   200 uVrms stretch row.
+
+Cause
+   kT/C alone is 119 to 156 uVrms. The rest is the sampled thermal noise
+   of the OTAs, and OTA2's noise reaches OUT directly. The OTA's
+   input-referred density is about 43 nV/rtHz from 1 to 10 MHz at tt. A
+   .noise summary of OTA2 in unity feedback puts about 48% of it in the
+   input pair, 33% in the NMOS mirror (at 0.79 of the pair's gm) and up to
+   24% in the shared bias cell through pbias, with Rc and the output stage
+   taking over above 30 MHz. A .noise of OTA2 in its own phase-2 network
+   gave 216 uV at its input against the model's 220 uV, so the figure is
+   not an artefact of the model.
+
+Attempts
+   Each was screened on the schematic OTA with the model bench at tt and
+   the loop bench at ss_1v08_m20c and ff_1v32_85c (``signoff sim
+   --schematic``). On that basis the unchanged OTA gives 386 uVrms.
+
+   1. Cc 0.50 pF with Rc 22 kohm: 363 uVrms, worst ota_pm 72.4 deg.
+   2. Mirror at L 4 um for 2 um, same gate area: 405 uVrms, worst ota_pm
+      61.7 deg.
+   3. Tail of 6 units with Cc 0.70 pF and Rc 17.6 kohm: 330 uVrms, worst
+      ota_pm 73.5 deg, 6.6 uA more supply current.
+
+Fix
+   None. Reaching 200 uVrms needs about 6.6 times less OTA noise power,
+   which OTA sizing cannot supply within the power and area of the macro,
+   so the row needs a change of architecture. It stays in signoff/pending
+   with its best figure.

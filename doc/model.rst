@@ -239,9 +239,11 @@ fell to 42 to 51 deg in that run. The model, with its single-pole OTA and
 slew limit, does not reproduce what the starved output stage does to the
 transistor response, and the cause was not traced further. This slip is
 planted as the fault ``output_source_one_unit``
-(tests/faults/output_source_one_unit.patch), which fails the
-model_agreement row. The fault that fails the THD row stays open in
-signoff/pending.
+(tests/faults/output_source_one_unit.patch), aimed at the model_agreement
+row. At ff_1v32_85c the model bench's held-clock loop finds no valid
+operating point with this slip and the bench stops, so signoff counts the
+row as an error there, and the fault is a listed miss in signoff/pending
+(failure note 17). The fault that fails the THD row stays open there too.
 
 7. Limits of the model
 ======================

@@ -384,7 +384,8 @@ def pending_text(runs, pending):
     for key, reason in pending.items():
         parts = key.split(":")
         if len(parts) != 3:
-            unbuilt.append(f"* ``{key}``: {reason}")
+            # signoff counts a missed stretch row as no failure, so it stands under a key of the project's own
+            (unmet if re.match(r"stretch row \S+ missed", reason) else unbuilt).append(f"* ``{key}``: {reason}")
             continue
         run = reports.get(parts[0])
         item = run.item(parts[1], parts[2]) if run else None
@@ -451,6 +452,31 @@ def sampled_step(path):
     return samples, inputs[-1] - inputs[0], 1.0 / np.median(np.diff(instants[1:]))
 
 
+def read_model_response(path, shown):
+    """Columns of the model bench's response.csv, whose first lines may be comments."""
+    columns = ("frequency_hz", "model_db", "transistor_db")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.reader(lines))
+    header = [name.strip() for name in rows[0]] if rows else []
+    for column in columns:
+        if column not in header:
+            raise DatasheetError(f"{shown}: no column {column}")
+    values = []
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != len(header):
+            raise DatasheetError(f"{shown}, data line {number}: {len(fields)} fields, not {len(header)}")
+        try:
+            values.append([float(fields[header.index(column)]) for column in columns])
+        except ValueError:
+            raise DatasheetError(f"{shown}, data line {number}: not a number") from None
+    if len(values) < 2:
+        raise DatasheetError(f"{shown}: fewer than two points")
+    table = np.array(values)
+    if not np.all(np.isfinite(table)):
+        raise DatasheetError(f"{shown}: holds a value that is not finite")
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
 def plot_response(root, build, run, output, label):
     """Magnitude response across 0 to 1 MHz: the model's curve, or else the ideal H(z), with the transistor points."""
     corners = corners_of(run.configuration)
@@ -465,14 +491,12 @@ def plot_response(root, build, run, output, label):
         if missing := [display(root, path) for path in paths.values() if not path.is_file()]:
             raise DatasheetError(f"no model response: {', '.join(missing)} missing")
         for corner, path in paths.items():
-            data = np.genfromtxt(path, delimiter=",", names=True)
-            for column in ("frequency_hz", "model_db", "transistor_db"):
-                if column not in (data.dtype.names or ()):
-                    raise DatasheetError(f"{display(root, path)}: no column {column}")
+            data = read_model_response(path, display(root, path))
             frequency = data["frequency_hz"] / 1e3
+            every = max(1, frequency.size // 40)
             curve = axes.plot(frequency, data["model_db"], lw=1, label=f"model, {corner}")
-            axes.plot(frequency, data["transistor_db"], markers[corner], ms=3, color=curve[0].get_color(),
-                      label=f"transistors, {corner}")
+            axes.plot(frequency[::every], data["transistor_db"][::every], markers[corner], ms=3,
+                      color=curve[0].get_color(), label=f"transistors, {corner}")
         sources = [display(root, path) for path in paths.values()]
     else:
         paths = {corner: folder / "response" / corner / "response.dat" for corner in corners}
