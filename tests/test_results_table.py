@@ -112,3 +112,49 @@ def test_unknown_corner_fails(tmp_path):
 def test_limit_row_without_bound_fails(tmp_path):
     with pytest.raises(results_table.TableError, match="no limit"):
         write(tmp_path, "f3db,tt,99,kHz,schematic\n", limits='[[spec]]\nname = "f3db"\n')
+
+
+# Source of each figure
+
+SOURCED = LIMITS + """
+[[spec]]
+name   = "thd"
+figure = "model.thd_dbc"
+max    = -50.0
+
+[[spec]]
+name   = "sequencer_failures"
+figure = "sequencer.failures"
+max    = 0
+
+[[spec]]
+name   = "ota_dc_gain"
+figure = "ota_open.gain_db"
+min    = 60.0
+"""
+
+
+def test_sources(tmp_path):
+    (tmp_path / "values.csv").write_text(HEADER + "thd,tt,-92,dBc,schematic\n"
+                                         "sequencer_failures,tt,0,,configured\n"
+                                         "ota_dc_gain,tt,77,dB,layout\n"
+                                         "f3db,tt,99.4,kHz,schematic\n")
+    (tmp_path / "limits.toml").write_text(SOURCED)
+    text = results_table.table(results_table.read_limits(tmp_path / "limits.toml"),
+                               results_table.read_values(tmp_path / "values.csv"), ["ota"])
+    assert cells(text, "thd")[-1] == "model"
+    assert cells(text, "sequencer_failures")[-1] == "RTL and netlist"
+    assert cells(text, "ota_dc_gain")[-1] == "extracted layout"
+    assert cells(text, "f3db")[-1] == "schematic, ota extracted"
+
+
+def test_unknown_command_source_fails(tmp_path):
+    limits = LIMITS + '[[spec]]\nname = "other"\nfigure = "trim.code"\nmax = 1\n'
+    with pytest.raises(results_table.TableError, match="no source known"):
+        write(tmp_path, "other,tt,0,,configured\n", limits)
+
+
+def test_extracted_cells_from_configuration(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text('[[cell]]\nname = "ota"\nlayout = "ota.gds"\n\n[[cell]]\nname = "bias"\n')
+    assert results_table.read_extracted(path) == ["ota"]

@@ -22,11 +22,39 @@ class TableError(Exception):
     pass
 
 
-def read_limits(path):
+# Figures of the project's own commands, which signoff marks as configured
+COMMAND_SOURCES = {"sequencer": "RTL and netlist", "sequencer_flow": "routed layout"}
+
+
+def read_toml(path):
     try:
-        limits = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: {error}") from None
+
+
+def read_extracted(path):
+    """Cells that a configuration simulates from their layout."""
+    return sorted(cell["name"] for cell in read_toml(path).get("cell", []) if "layout" in cell)
+
+
+def source(row, spec, netlists, extracted):
+    bench = spec.get("figure", "").split(".")[0]
+    if bench == "model":
+        return "model"
+    if netlists == {"configured"}:
+        if bench not in COMMAND_SOURCES:
+            raise TableError(f"row {row}: no source known for the command bench {bench!r}")
+        return COMMAND_SOURCES[bench]
+    if netlists == {"layout"}:
+        return "extracted layout"
+    if netlists == {"schematic"}:
+        return "schematic, " + ", ".join(extracted) + " extracted" if extracted else "schematic"
+    raise TableError(f"row {row}: netlists {', '.join(sorted(netlists))} give no single source")
+
+
+def read_limits(path):
+    limits = read_toml(path)
     rows = {}
     for spec in limits.get("spec", []):
         if "name" not in spec or ("min" not in spec and "max" not in spec):
@@ -75,7 +103,7 @@ def limit_text(spec):
     return f"at most {spec['max']:g}"
 
 
-def table(limits, values):
+def table(limits, values, extracted=()):
     order = []
     by_row = {}
     for row, corner, value, unit, netlist in values:
@@ -90,7 +118,7 @@ def table(limits, values):
         by_row[row]["corners"].setdefault(corner, []).append(value)
 
     lines = [
-        "| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Netlist |",
+        "| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Source |",
         "|---|---|" + "---|" * len(CORNERS) + "---|---|",
     ]
     for row in order:
@@ -101,7 +129,7 @@ def table(limits, values):
             cells.append(f"{worst(limits[row], found):.4g}" if found else "")
         lines.append(
             f"| {row} | {limit_text(limits[row])} | " + " | ".join(cells)
-            + f" | {entry['unit']} | {', '.join(sorted(entry['netlists']))} |"
+            + f" | {entry['unit']} | {source(row, limits[row], entry['netlists'], extracted)} |"
         )
     return "\n".join(lines) + "\n"
 
@@ -110,12 +138,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
     parser.add_argument("limits", type=Path, nargs="+", help="files with the [[spec]] rows")
+    parser.add_argument("--configuration", type=Path, help="configuration whose [[cell]] layouts name the extracted cells")
     args = parser.parse_args()
     try:
         limits = {}
         for path in args.limits:
             limits.update(read_limits(path))
-        sys.stdout.write(table(limits, read_values(args.values)))
+        extracted = read_extracted(args.configuration) if args.configuration else []
+        sys.stdout.write(table(limits, read_values(args.values), extracted))
     except TableError as error:
         sys.exit(f"results_table: {error}")
 

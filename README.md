@@ -105,42 +105,75 @@ netlist, which Yosys synthesises from SystemVerilog and
 
 ## 4. Results
 
-Every row of the specification built so far is met at every corner, as the
-table below shows. Where a row runs at several conditions of one corner
-(clock phase, integrator, clock level), the table gives the worst of them.
-Every bench simulates the OTA from its drawn layout, extracted with its
-wiring capacitance, in both integrators, and every other block from its
-schematic. All figures come from the CI run of commit 7f1ac10 on a clean
-clone with 8 cores. `tools/results_table.py` wrote the table from that run's
-`spec/values.csv`. The row offset_sigma is the standard deviation of 24
-mismatch samples at tt, and function_typ and active_power are specified at
-tt alone. The row ready_margin and those below it are the project's own.
-In the Netlist column, signoff's values.csv says schematic for every row,
-while the run's netlists folder holds the OTA as extracted by Magic, so the
-column names the OTA's source.
+Every row of the specification that is built is met at every corner, except
+the stretch row on output noise, as the table below shows. Where a row runs
+at several conditions of one corner (clock phase, integrator, clock level),
+the table gives the worst of them. All figures come from the CI run of
+commit 56e372c on a clean clone with 8 cores, and
+`tools/results_table.py --configuration signoff/birch_lowpass.toml` wrote
+the table from that run's `spec/values.csv`. The Source column says what
+each figure comes from. The transistor benches simulate the OTA from its
+drawn layout, extracted with its wiring capacitance, in both integrators,
+and every other block from its schematic. The model rows come from the
+Python model with parameters from block simulations of the extracted OTA at
+the same corner, the sequencer rows from Icarus runs of the RTL and its
+netlist, and the flow rows from the sequencer routed by the stock OpenROAD
+flow. The row offset_sigma is the standard deviation of 24 mismatch samples
+at tt, and function_typ and active_power are specified at tt alone. The row
+ready_margin and those below it are the project's own. The datasheet
+(`doc/datasheet.rst`) gives every row with its margin and source.
 
-| Row | Limit | tt | ss_1v08_m20c | ff_1v32_85c | Unit | Netlist |
+| Row | Limit | tt | ss_1v08_m20c | ff_1v32_85c | Unit | Source |
 |---|---|---|---|---|---|---|
-| f3db | 92 to 108 | 99.42 | 99.44 | 99.44 | kHz | OTA extracted |
-| gain_dc | -0.5 to 0.5 | 0.002197 | 0.002353 | 0.003511 | dB | OTA extracted |
-| function_typ | -0.5 to 0.5 | -0.00264 |  |  | dB | OTA extracted |
-| ota_gain | at least 60 | 77.61 | 82.62 | 75.33 | dB | OTA extracted |
-| ota_pm | at least 55 | 67.67 | 72.1 | 62.82 | deg | OTA extracted |
-| active_power | at most 80 | 37.26 |  |  | uW | OTA extracted |
-| pd_current | at most 0.5 | 0.002373 | 0.0004551 | 0.04799 | uA | OTA extracted |
-| bias_startup | at most 4 | 0.212 | 1.103 | 0.2411 | us | OTA extracted |
-| wake_up | at most 20 | 15.65 | 15.66 | 15.65 | us | OTA extracted |
-| offset_sigma | at most 5 | 4.007 |  |  | mV | OTA extracted |
-| ready_margin | at least 0 | 3.496 | 3.495 | 3.496 | us | OTA extracted |
-| pd_current_no_vddd | at most 0.5 | 0.002648 | 0.0004623 | 0.05321 | uA | OTA extracted |
-| bias_ripple | at most 5 | 0.009392 | 0.001661 | 0.01006 | mV | OTA extracted |
-| pd_references | at most 0.025 | 0.001344 | 0.0001317 | 0.01964 | uA | OTA extracted |
-| response_start | at least 1 | 1 | 1 | 1 |  | OTA extracted |
-| offset_start | at least 1 | 1 |  |  |  | OTA extracted |
-| bias_ratio1 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | OTA extracted |
-| bias_ratio2 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | OTA extracted |
-| ota_ratio1 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | OTA extracted |
-| ota_ratio2 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | OTA extracted |
+| f3db | 92 to 108 | 99.42 | 99.44 | 99.44 | kHz | schematic, ota extracted |
+| gain_dc | -0.5 to 0.5 | 0.002197 | 0.002353 | 0.003511 | dB | schematic, ota extracted |
+| function_typ | -0.5 to 0.5 | -0.00264 |  |  | dB | schematic, ota extracted |
+| ota_gain | at least 60 | 77.61 | 82.62 | 75.33 | dB | schematic, ota extracted |
+| ota_pm | at least 55 | 67.67 | 72.1 | 62.82 | deg | schematic, ota extracted |
+| active_power | at most 80 | 37.26 |  |  | uW | schematic, ota extracted |
+| pd_current | at most 0.5 | 0.002373 | 0.0004551 | 0.04799 | uA | schematic, ota extracted |
+| bias_startup | at most 4 | 0.212 | 1.103 | 0.2411 | us | schematic, ota extracted |
+| wake_up | at most 20 | 15.65 | 15.66 | 15.65 | us | schematic, ota extracted |
+| thd | at most -50 | -91.97 | -91.75 | -95.15 | dBc | model |
+| model_agreement | at most 3 | 0.1021 | 0.1099 | 0.1314 | % | model |
+| noise | at most 200 | 390.9 | 347.7 | 447.6 | uVrms | model |
+| offset_sigma | at most 5 | 4.007 |  |  | mV | schematic, ota extracted |
+| sequencer_failures | at most 0 | 0 |  |  |  | RTL and netlist |
+| sequencer_unknown | at most 0 | 0 |  |  |  | RTL and netlist |
+| flow_setup_slow | at least 0 | 397.7 |  |  | ns | routed layout |
+| flow_hold_slow | at least 0 | 0.301 |  |  | ns | routed layout |
+| flow_setup_fast | at least 0 | 398.5 |  |  | ns | routed layout |
+| flow_hold_fast | at least 0 | 0.127 |  |  | ns | routed layout |
+| flow_route_violations | at most 0 | 0 |  |  |  | routed layout |
+| ready_margin | at least 0 | 3.496 | 3.495 | 3.496 | us | schematic, ota extracted |
+| pd_current_no_vddd | at most 0.5 | 0.002648 | 0.0004623 | 0.05321 | uA | schematic, ota extracted |
+| bias_ripple | at most 5 | 0.009392 | 0.001661 | 0.01006 | mV | schematic, ota extracted |
+| pd_references | at most 0.025 | 0.001344 | 0.0001317 | 0.01964 | uA | schematic, ota extracted |
+| response_start | at least 1 | 1 | 1 | 1 |  | schematic, ota extracted |
+| offset_start | at least 1 | 1 |  |  |  | schematic, ota extracted |
+| bias_ratio1 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, ota extracted |
+| bias_ratio2 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, ota extracted |
+| ota_ratio1 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, ota extracted |
+| ota_ratio2 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, ota extracted |
+
+The output noise (a stretch row, which gates nothing) is an estimate from
+.noise and kT/C. kT/C alone gives 136, 119 and 156 uVrms at tt,
+ss_1v08_m20c and ff_1v32_85c, and the OTAs' own sampled noise sets the rest.
+Three OTA changes screened at tt gave at best 330 uVrms (`doc/failures.rst`,
+entry 18), so the row needs a change of architecture and stays in
+`signoff/pending`. The model's THD is the model's alone, because a
+transistor record long enough for -50 dBc does not fit in CI. Outside CI,
+`make thd-check` ran the transistors for the 20 kHz tone at tt and
+ss_1v08_m20c and gave -83.7 and -75.3 dBc against the model's -92.0 and
+-91.7 dBc, so the model is optimistic about distortion by 8 to 16 dB
+(`doc/model.rst`, section 5). The model also reproduces the design review's
+settling case DR7 at ss_1v08_m20c (68 ppm left on OUT after 225 ns).
+
+The sequencer's Icarus benches found no mismatch against their reference
+model and no unknown output, from 16 random and 2 all-X flip-flop starts of
+the RTL and an all-X start of its netlist. The stock flow routed the
+sequencer with no violation and with positive setup and hold slack at the
+slow and fast corners with a 5% derate.
 
 The drawn OTA alone (`signoff run signoff/ota.toml`, same CI run) has no DRC
 violation, matches its schematic in LVS (32 devices, 8 ports), covers
@@ -172,22 +205,40 @@ both signs among them (vos1 from -1.83 to 1.96 mV, vos2 from -0.80 to
 below, and the two mismatch rows are listed in `signoff/pending` with that
 reason.
 
-`signoff run` of the macro took 926 s and that of the OTA 14 s. The run
-times of each bench in that run are given below, each run on one thread
-with up to 8 side by side. The function deck sets the wall time.
+Of the planted faults, the quartered Cc fails ota_pm, the READY one clock
+early fails sequencer_failures, and the layout slip of the OTA's input pair
+fails LVS. The fourth, xm7 drawn as one unit finger for eight
+(output_source_one_unit), is aimed at model_agreement because no OTA slip
+moves the model's THD past its row. It moved that figure to 11.1% at
+ss_1v08_m20c, but the model bench stopped at ff_1v32_85c, so signoff counts
+it as not caught, and it stands in `signoff/pending` as a listed miss
+(`doc/failures.rst`, entry 17).
+
+The CI run took 1284 s in all. `signoff run` of the macro took 1211 s, of
+which 170 s were the three faults, and that of the OTA 20 s. The run times
+of each bench in that run are given below, each run on one thread with up
+to 8 side by side. The function deck sets the wall time.
 
 | Bench | Runs | Minutes a run |
 |-------|------|---------------|
-| function | 1 | 15.2 |
-| wake | 11 | 0.9 to 5.8 |
-| offset | 24 | 1.1 to 1.2 |
-| response | 3 | 2.5 to 2.6 |
-| loop, bias, powerdown | 21 | 0.2 at most |
+| function | 1 | 17.3 |
+| wake | 11 | 1.0 to 6.2 |
+| offset | 24 | 1.1 to 1.5 |
+| model | 3 | 3.0 to 3.1 |
+| response | 3 | 2.7 to 3.0 |
+| sequencer_flow | 1 | 0.6 |
+| loop, bias, powerdown, sequencer | 22 | 0.3 at most |
 
-The verdict of that run is SIGNOFF OPEN for both configurations. The rows and
-parts not built yet (the Python model with its thd and model_agreement rows,
-the sequencer's Icarus bench and flow, the datasheet and two planted faults)
-and the rows that the tools cannot serve are listed in `signoff/pending`.
+The cases of the design review that this work covers are named in
+`doc/design_review.rst` with their runs: DR3 (a random start of the
+sequencer, the Icarus reset test), DR7 (settling of both OTAs in series,
+reproduced by the model), W2 (the model fault) and W5 (the datasheet reads
+only the whole runs).
+
+The verdict of that run is SIGNOFF OPEN for both configurations. Every
+failure that it prints is listed in `signoff/pending`, with the noise row,
+the fault aimed at the THD row that was not found, and the rows that the
+tools cannot serve.
 
 The whole-macro benches (function and wake) can stop at a CLK edge on a NaN
 that ngspice keeps across the retries of a rejected step, after the kit's
