@@ -16,6 +16,7 @@ from birch import model, response, waveform
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 RESPONSE_DECK = ROOT / "benches" / "response.sp"
+LOOP_DECK = ROOT / "benches" / "loop.sp"
 REFERENCES = ROOT / "benches" / "references.spice"
 BIQUAD = ROOT / "cells" / "biquad.spice"
 
@@ -166,10 +167,10 @@ def write_deck(template, folder, name, parameters=None):
     for line in lines[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
-            # a bare name is a file that this bench wrote into its run folder
-            local = folder / words[1]
-            bare = "/" not in words[1]
-            target = local if bare and local.is_file() else (Path(template).parent / words[1]).resolve()
+            # a file of that name that this bench wrote into its run folder stands in for the
+            # build's copy, so the probed biquad is made from the checkout at every run
+            local = folder / Path(words[1]).name
+            target = local if local.is_file() else (Path(template).parent / words[1]).resolve()
             if not target.is_file():
                 raise model.ModelError(f"{Path(template).name}: include {words[1]} not found")
             line = f".include {target}"
@@ -238,12 +239,16 @@ def characterise(folder, counts, vsg):
     probed_biquad(folder)
     for index in (1, 2):
         for phase in (1, 2):
-            deck = write_deck(DECKS / "loop.sp", folder, f"loop_{index}_{phase}.sp",
+            deck = write_deck(LOOP_DECK, folder, f"loop_{index}_{phase}.sp",
                               {"integrator": index, "phase": phase})
-            figures = read_figures(simulate(deck), ["op_ok", "unity_mhz", "pm_deg", "gain_db"],
-                                   deck.name)
-            if figures["op_ok"] != 1:
-                raise model.ModelError(f"{deck.name}: held-clock operating point refused")
+            text = simulate(deck)
+            if read_figures(text, ["op_ok"], deck.name)["op_ok"] != 1:
+                shown = read_figures(text, ["out_mv", "vg_mv", "phase_seen", "release_na"], deck.name)
+                raise model.ModelError(f"{deck.name}: held-clock operating point refused ("
+                                       + ", ".join(f"{name} {value:.4g}" for name, value in shown.items()) + ")")
+            figures = read_figures(text, ["unity_mhz", "pm_deg", "gain_db"], deck.name)
+            if not figures["unity_mhz"] > 0:
+                raise model.ModelError(f"{deck.name}: the loop gain never falls through 0 dB")
             parameters[f"ota{index}_loop_p{phase}_mhz"] = figures["unity_mhz"]
             parameters[f"ota{index}_pm_p{phase}_deg"] = figures["pm_deg"]
 
@@ -294,25 +299,6 @@ def build(parameters, counts, temperature_c, load_f, mismatch=True, noise=False,
 
 
 # ============================================================================
-# Transistor response run
-# ============================================================================
-
-def transistor_step(folder):
-    """Sampled step response of the transistor run, as the response bench takes it."""
-    time, (output, reference, phase2, source) = waveform.read(
-        folder / "response.dat", ["v(out)", "v(vsg)", "v(p2)", "v(in_s)"])
-    step_time = response.step_instant(time, source)
-    edges = waveform.end_of_phase(time, phase2)
-    before, after = edges[edges < step_time], edges[edges > step_time]
-    if before.size < 1 or after.size < 8:
-        raise model.ModelError("response: too few phase-2 samples around the step")
-    instants = np.concatenate([before[-1:], after])
-    samples = waveform.at(time, output - reference, instants)
-    inputs = waveform.at(time, source, instants)
-    return samples, inputs[-1] - inputs[0], 1.0 / np.median(np.diff(after))
-
-
-# ============================================================================
 # Figures
 # ============================================================================
 
@@ -335,8 +321,14 @@ def main():
         transistor[0].kill()
         transistor[0].wait()
         raise
-    finish(transistor)
-    samples, step, rate = transistor_step(folder)
+    started = read_figures(finish(transistor), ["start_ok"], "response.log")
+    if started["start_ok"] != 1:
+        raise model.ModelError("response.log: start_ok is not 1, so the clock generator did not start as "
+                               "the response bench requires")
+    try:
+        samples, step, rate = response.sampled_step(folder / "response.dat")
+    except waveform.WaveformError as error:
+        raise model.ModelError(f"response: {error}") from None
     transistor_f3db, _ = response.corner_frequency(samples, step, rate)
 
     biquad = build(parameters, counts, temperature_c, load_f)

@@ -61,23 +61,29 @@ def step_instant(time, source):
     return found[0]
 
 
-def main():
-    folder = waveform.run_folder()
+def sampled_step(path):
+    """(samples, step, sample rate) of a response run's wrdata file.
+
+    OUT - VSG is taken at the end of each phase 2, from the last one before
+    the input step onwards.
+    """
     time, (output, reference, phase2, source) = waveform.read(
-        folder / "response.dat", ["v(out)", "v(vsg)", "v(p2)", "v(in_s)"])
+        path, ["v(out)", "v(vsg)", "v(p2)", "v(in_s)"])
     step_time = step_instant(time, source)
 
     edges = waveform.end_of_phase(time, phase2)
     before = edges[edges < step_time]
     after = edges[edges > step_time]
     if before.size < 1 or after.size < 8:
-        raise waveform.WaveformError("too few phase-2 samples around the step")
+        raise waveform.WaveformError(f"{path}: too few phase-2 samples around the step")
     instants = np.concatenate([before[-1:], after])
     samples = waveform.at(time, output - reference, instants)
     inputs = waveform.at(time, source, instants)
+    return samples, inputs[-1] - inputs[0], 1.0 / np.median(np.diff(after))
 
-    rate = 1.0 / np.median(np.diff(after))
-    step = inputs[-1] - inputs[0]
+
+def main():
+    samples, step, rate = sampled_step(waveform.run_folder() / "response.dat")
     f3db, dc = corner_frequency(samples, step, rate)
     print(f"f3db_khz = {f3db / 1e3:.6g}")
     print(f"gain_dc_db = {20 * np.log10(dc):.6g}")

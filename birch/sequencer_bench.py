@@ -84,7 +84,7 @@ def run(command, log, cwd=None, env=None):
 
 
 def compile_bench(sources, output, defines=()):
-    command = ["iverilog", "-g2012", *[f"-D{name}" for name in defines], "-o", str(output),
+    command = ["iverilog", "-g2012", "-I", str(BENCHES), *[f"-D{name}" for name in defines], "-o", str(output),
                *[str(source) for source in sources]]
     run(command, output.with_suffix(".compile.log"))
 

@@ -83,6 +83,16 @@ def measure(time, output, reference, source, phase2, ready, supply):
     windows = [window for window in clock_windows(time, phase2) if window[0] > readied[0]]
     signal = output - reference
 
+    # every window after READY must open with its own P2 edge
+    threshold = 0.5 * (phase2.max() + phase2.min())
+    edges = {1: waveform.crossings(time, phase2, threshold, falling=True),
+             2: waveform.crossings(time, phase2, threshold, falling=False)}
+    for start, _, phase in windows:
+        if not np.any((edges[phase] >= start) & (edges[phase] < start + LAG)):
+            raise waveform.WaveformError(
+                f"no P2 {'fall' if phase == 1 else 'rise'} within {LAG * 1e9:g} ns of the CLK edge "
+                f"at {start * 1e6:.4f} us")
+
     figures = {}
     for phase in (1, 2):
         chosen = [(start, end) for start, end, number in windows if number == phase]

@@ -20,15 +20,15 @@ xhead vcore onb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 * The NMOS pair runs in weak inversion (K = 8), so the current follows
 * n kT/q ln(K) over R rather than mobility and R squared. Each NMOS of the
 * pair sits below a cascode of its own density, and the xdc diode stacked on
-* the unit diode gives the cascode gate. The drains of xmn1, xmn2 and both
-* output sinks then all sit at the NG voltage (0.12 V at ff_1v32_85c, 0.27 V
-* at ss_1v08_m20c), because the kit's long devices have a low output
-* resistance.
+* the unit diode gives the cascode gate. xmn1, xmn2 and both output sinks
+* then all see a drain-source voltage equal to the NG voltage (0.12 V at
+* ff_1v32_85c, 0.27 V at ss_1v08_m20c), because the kit's long devices have
+* a low output resistance.
 xmp1 na   pg vcore vdda sg13_lv_pmos w=4u   l=2u   ng=1  ; mirror 1:1
 xmp2 pg   pg vcore vdda sg13_lv_pmos w=4u   l=2u   ng=1
 xdc  na   na ng    vss  sg13_lv_nmos w=2.5u l=0.5u ng=1  ; cascode gate, one unit of cascode
 xmn1 ng   ng vss   vss  sg13_lv_nmos w=5u   l=1u   ng=1  ; unit
-xcn2 pg   na kn    vss  sg13_lv_nmos w=20u  l=0.5u ng=8  ; K units of cascode, source at the NG voltage as xdc
+xcn2 pg   na kn    vss  sg13_lv_nmos w=20u  l=0.5u ng=8  ; K units of cascode, source at NG plus IR, so xmn2 sees the VDS of xmn1
 xmn2 kn   ng rs    vss  sg13_lv_nmos w=40u  l=1u   ng=8  ; K = 8 units
 
 * R sets the current, about 118 kohm in four segments

@@ -314,7 +314,7 @@ Fix
    The series switch is an NMOS gated by ON (1.17 uA at ss_1v08_m20c with
    0.47 V on the pin), the bias core runs in weak inversion with K = 8, a
    diode stacked on the unit NMOS gives every cascode gate, so the K device
-   and both sinks sit at the diode's drain voltage, and the OTA's
+   and both sinks see the diode's drain-source voltage, and the OTA's
    cascode-bias branch is two unit fingers in series. ``signoff sim`` of the
    bias bench gave 1.17, 1.61 and 2.23 uA (spread 1.90) and mirror errors
    from -1.0 to +5.1%. The first version of the new bench read start_us
@@ -424,12 +424,19 @@ Fix
    None for the THD row. The second attempt is planted as the fault
    output_source_one_unit, aimed at the model_agreement row, a figure of the
    model. The model leaves out what the starved output stage does to the
-   transistor response, and that cause was not traced. In the CI run of
+   transistor response: with the slip, OTA2's loop keeps only 18 deg of
+   phase margin in phase 1, which a single-pole OTA cannot reproduce. That
+   is the likely cause, and it was not traced further. In the CI run of
    commit 65cb60c the fault moved model_agreement to 0.97% at tt and 11.1%
-   at ss_1v08_m20c, but at ff_1v32_85c the model bench's held-clock loop
-   found no valid operating point with the slip (op_ok 0) and the bench
-   stopped, so signoff counted the row as an error and not as a fail. The
-   fault stays in as a listed miss in signoff/pending. xm7 drawn as two unit
+   at ss_1v08_m20c, but at ff_1v32_85c the model bench's held-clock loop of
+   integrator 1 in phase 2 refused its operating point with the slip
+   (op_ok 0), and the bench stopped. A rerun of the model bench at
+   ff_1v32_85c on the patched copy, with the reason now printed, gave V1
+   5.7 mV below VSG against the bench's 5 mV window, the virtual-ground
+   node 4.6 mV below VVG and the reset latch released, so the starved
+   output stage leaves a held-clock offset just past the window. signoff counted the row as an
+   error and not as a fail, so the fault stays in as a listed miss in
+   signoff/pending. xm7 drawn as two unit
    fingers moved model_agreement only to 1.16% at ss_1v08_m20c. The fault
    aimed at the THD row stays in signoff/pending as fault_model_thd.
 
@@ -449,8 +456,11 @@ Cause
    input pair, 33% in the NMOS mirror (at 0.79 of the pair's gm) and up to
    24% in the shared bias cell through pbias, with Rc and the output stage
    taking over above 30 MHz. A .noise of OTA2 in its own phase-2 network
-   gave 216 uV at its input against the model's 220 uV, so the figure is
-   not an artefact of the model.
+   (a one-off deck at tt, not kept in the project) gave 216 uV at its input
+   against the model's 220 uV, so the figure is not an artefact of the
+   model. Note that the model bench's own .noise run leaves the OTA outputs
+   unloaded, and about two thirds of OTA2's phase-2 noise integral lies
+   above 10 MHz, where the load matters.
 
 Attempts
    Each was screened on the schematic OTA with the model bench at tt and
@@ -466,5 +476,7 @@ Attempts
 Fix
    None. Reaching 200 uVrms needs about 6.6 times less OTA noise power,
    which OTA sizing cannot supply within the power and area of the macro,
-   so the row needs a change of architecture. It stays in signoff/pending
-   with its best figure.
+   so the row needs a change of architecture. A stretch row gates nothing
+   and signoff counts its miss as no failure, so it is not in
+   signoff/pending. signoff prints it as missed in every run, and the
+   datasheet lists it under its open items.

@@ -65,9 +65,9 @@ Deck                  Circuit                                      Parameters
 benches/model/ota_dc  both OTAs in unity feedback through a DC     G(Vout) from a sweep of VSG +/- 0.4 V
                       source, fed from the bias cell               in 5 mV steps, input noise density
                                                                    from .noise, unit capacitance
-benches/model/loop    the core with the clock held in each phase,  loop unity-gain frequency and phase
-                      Tian probe at each OTA output, as the loop   margin per OTA and phase
-                      bench
+benches/loop          the loop bench's own deck, the core with     loop unity-gain frequency and phase
+                      the clock held in each phase, Tian probe at  margin per OTA and phase
+                      each OTA output
 benches/model/slew    each OTA in its phase-2 capacitor network,   steepest rise and fall of each
                       0.5 V steps that kick the virtual ground     output, the first 5 ns after each
                       by about 0.15 V                              edge left out
@@ -79,7 +79,12 @@ The OTA noise of each phase is the input-referred density from .noise,
 weighted by a single pole at that phase's loop unity-gain frequency and
 integrated from 1 kHz to 1 GHz. The falling slope of each OTA is not
 slew-limited (the NMOS output device sinks far more than its bias current), so
-its figure is the steepest slope seen and seldom limits the model.
+its figure is the steepest slope seen and seldom limits the model. The rising
+figure is also the steepest slope of the step, taken near the end of slewing,
+and not the slope of a slewing plateau: in slew.dat the early slewing slope
+(6 to 15 ns after the edge) is 4.7 V/us for OTA2 at tt and 3.25 V/us at
+ss_1v08_m20c, up to about 30% below the figures in the table. No figure of
+the bench depends on it, because the tone never slews.
 
 The parameters that the runs gave are listed below (make model, extracted OTA).
 
@@ -94,8 +99,8 @@ OTA2 loop unity, phase 1       MHz     12.7           10.7         14.9
 OTA2 loop unity, phase 2       MHz     10.2           8.57         12.1
 OTA1 time constant, phase 2    ns      15.0           18.4         12.3
 OTA2 time constant, phase 2    ns      15.6           18.6         13.2
-OTA1 slew rate, rising         V/us    9.6            7.4          15.0
-OTA2 slew rate, rising         V/us    6.0            4.7          7.4
+OTA1 steepest rise             V/us    9.6            7.4          15.0
+OTA2 steepest rise             V/us    6.0            4.7          7.4
 OTA2 input noise, phase 2      uV      223            200          254
 Unit capacitor                 fF      53.4           58.4         48.4
 ============================== ======= ============== ============ ===========
@@ -122,8 +127,9 @@ OTA part alone                       uVrms  380     338          435
 CPU time of the bench                s      204     203          194
 ==================================== ====== ======= ============ ===========
 
-The model's magnitude agrees with the transistor run within 0.1 dB from DC to
-1 MHz at ss_1v08_m20c. The THD is set by the OTA gain falling towards VSG +
+The model's magnitude agrees with the transistor run from DC to 1 MHz within
+0.09 dB at tt, 0.11 dB at ss_1v08_m20c and 0.21 dB at ff_1v32_85c (worst
+differences in the run folders' response.csv). The THD is set by the OTA gain falling towards VSG +
 0.2 V. The second harmonic dominates at tt and ff_1v32_85c, and the second
 and third are about equal at ss_1v08_m20c. The tone moves each output by at
 most 13 mV a clock, so no OTA slews: the model gives the same THD at tt and
@@ -235,13 +241,17 @@ of the model bench in a copy). The model's THD stayed at -94.9 and
 -93.9 dBc, but the transistor run's -3 dB frequency moved to 100.3 kHz at tt
 and 89.4 kHz at ss_1v08_m20c, against 99.33 and 99.35 kHz from the model, so
 model.f3db_error_pct rose to 0.97% and 11.1%. The loop phase margin of OTA1
-fell to 42 to 51 deg in that run. The model, with its single-pole OTA and
-slew limit, does not reproduce what the starved output stage does to the
-transistor response, and the cause was not traced further. This slip is
+fell to 42 to 51 deg in that run, and that of OTA2 to 18 deg in phase 1 and
+29 to 31 deg in phase 2 (ota2_pm_p1_deg and ota2_pm_p2_deg at tt and
+ss_1v08_m20c). The model reads the phase margins but does not use them: its
+single-pole OTA with a slew limit cannot ring, while a loop with 18 deg of
+margin does. That is the likely cause of the disagreement, which was not
+traced further. This slip is
 planted as the fault ``output_source_one_unit``
 (tests/faults/output_source_one_unit.patch), aimed at the model_agreement
-row. At ff_1v32_85c the model bench's held-clock loop finds no valid
-operating point with this slip and the bench stops, so signoff counts the
+row. At ff_1v32_85c the model bench's held-clock loop of integrator 1 in
+phase 2 refused its operating point with this slip (V1 5.7 mV below VSG
+against the 5 mV window) and the bench stopped, so signoff counts the
 row as an error there, and the fault is a listed miss in signoff/pending
 (failure note 17). The fault that fails the THD row stays open there too.
 

@@ -24,7 +24,6 @@ platform=ihp-sg13g2
 results=$work/results/$platform/sequencer/base
 reports=$work/reports/$platform/sequencer/base
 logs=$work/logs/$platform/sequencer/base
-liberty=$PDK_ROOT/$platform/libs.ref/sg13g2_stdcell/lib
 
 # Every run starts from an empty work folder, because the flow's make rules
 # do not see changes to config.mk or the SDC.
@@ -56,11 +55,16 @@ openroad -exit -no_init -threads $threads flow/extract.tcl > "$work/extract.log"
     || { tail -20 "$work/extract.log" >&2; echo "run_flow.sh: extraction failed" >&2; exit 1; }
 test -s "$ROUTED_SPEF" || { echo "run_flow.sh: no $ROUTED_SPEF" >&2; exit 1; }
 
+# The Liberty files of each corner, as config.mk gives them to the flow
+declare -A libraries
+for corner in slow fast; do
+    name=${corner^^}_LIB_FILES
+    libraries[$corner]=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        "print-$name" | sed -n "s/^$name: //p")
+    test -s "${libraries[$corner]}" || { echo "run_flow.sh: config.mk gives no $name" >&2; exit 1; }
+done
+
 # One corner per session, so that no latency mixes the two
-declare -A libraries=(
-    [slow]=$liberty/sg13g2_stdcell_slow_1p08V_125C.lib
-    [fast]=$liberty/sg13g2_stdcell_fast_1p32V_m40C.lib
-)
 for corner in slow fast; do
     TIMING_CORNER=$corner TIMING_LIBERTY=${libraries[$corner]} \
     TIMING_REPORT=$work/timing_$corner.rpt \

@@ -120,11 +120,18 @@ def test_pending_entries_sorted_by_cause(checkout):
     assert "thd" not in unmet and "current" not in unbuilt
 
 
-def test_missed_stretch_row_is_listed_as_unmet(checkout):
-    pending = {"noise_stretch": "stretch row noise missed: 391 uVrms", "fault_slip": "not built"}
-    text = datasheet.pending_text([load(checkout)], pending)
-    unbuilt, unmet = text.split("not met by the sign-off run")
-    assert "``noise_stretch``" in unmet and "``fault_slip``" in unbuilt
+def test_missed_stretch_row_is_listed_from_the_run(checkout):
+    run = load(checkout)
+    spec = {"name": "noise", "figure": "gain.noise_uv", "max": 200.0, "stretch": True}
+    run.rows.append({"name": "noise", "spec": spec, "corners": {
+        "tt": {"value": 391.0, "unit": "uV", "margin": -191.0},
+        "ss": {"value": 150.0, "unit": "uV", "margin": 50.0}}})
+    met = {"name": "other", "spec": dict(spec, name="other"), "corners": {
+        "tt": {"value": 120.0, "unit": "uV", "margin": 80.0}}}
+    run.rows.append(met)
+    text = datasheet.pending_text([run], {})
+    assert "``noise`` (tiny): 391 uV at tt" in text
+    assert "``other``" not in text
 
 
 # ============================================================================
@@ -199,6 +206,27 @@ def test_changed_input_fails(checkout):
 def test_removed_input_fails(checkout):
     (checkout / "benches" / "loop.sp").unlink()
     with pytest.raises(datasheet.DatasheetError, match="input benches/loop.sp is gone"):
+        load(checkout)
+
+
+@pytest.mark.parametrize("old, new", [("max    = 0.5", "max    = 5.0"), ("max    = 0.5", "max    = 0.05")])
+def test_changed_limit_fails(checkout, old, new):
+    path = checkout / "signoff" / "tiny.limits.toml"
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match="row current was judged against at most 0.5"):
+        load(checkout)
+
+
+def test_judged_row_without_limits_fails(checkout):
+    path = checkout / "build" / "signoff" / "tiny" / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "current":
+            item["text"] = "0.7 uA at ss_1v08_m20c"
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="row current carries no limits"):
         load(checkout)
 
 

@@ -141,11 +141,11 @@ def test_sources(tmp_path):
                                          "f3db,tt,99.4,kHz,schematic\n")
     (tmp_path / "limits.toml").write_text(SOURCED)
     text = results_table.table(results_table.read_limits(tmp_path / "limits.toml"),
-                               results_table.read_values(tmp_path / "values.csv"), ["ota"])
+                               results_table.read_values(tmp_path / "values.csv"), ["OTA"])
     assert cells(text, "thd")[-1] == "model"
     assert cells(text, "sequencer_failures")[-1] == "RTL and netlist"
     assert cells(text, "ota_dc_gain")[-1] == "extracted layout"
-    assert cells(text, "f3db")[-1] == "schematic, ota extracted"
+    assert cells(text, "f3db")[-1] == "schematic, OTA extracted"
 
 
 def test_unknown_command_source_fails(tmp_path):
@@ -157,4 +157,4 @@ def test_unknown_command_source_fails(tmp_path):
 def test_extracted_cells_from_configuration(tmp_path):
     path = tmp_path / "design.toml"
     path.write_text('[[cell]]\nname = "ota"\nlayout = "ota.gds"\n\n[[cell]]\nname = "bias"\n')
-    assert results_table.read_extracted(path) == ["ota"]
+    assert results_table.read_extracted(path) == ["OTA"]

@@ -105,6 +105,15 @@ def test_state_register_without_reset_gives_unknown_outputs(tmp_path):
     assert unknowns > 0
 
 
+def test_reset_only_on_the_clock_gives_unknown_outputs(tmp_path):
+    rtl = tmp_path / "sequencer.sv"
+    text = RTL.read_text()
+    assert text.count("always_ff @(posedge clk or negedge en)") == 2
+    rtl.write_text(text.replace("always_ff @(posedge clk or negedge en)", "always_ff @(posedge clk)"))
+    failures, unknowns = bench.run_all(rtl, tmp_path / "run")
+    assert unknowns > 0
+
+
 def test_rtl_that_does_not_compile_fails(tmp_path):
     rtl = broken_copy(tmp_path, "endmodule", "")
     with pytest.raises(bench.BenchError, match="exited with"):

@@ -94,6 +94,20 @@ def test_worst_window_of_phase_2(index):
     assert found["dip1_mv"] == pytest.approx(10.0, abs=0.05)
 
 
+@pytest.mark.parametrize("index", [1, 5])
+def test_worst_window_of_phase_1(index):
+    found = figures(worst=(1, index, 2.0))
+    assert found["dip1_mv"] == pytest.approx(20.0, abs=0.05)
+    assert found["dip2_mv"] == pytest.approx(20.0, abs=0.05)
+
+
+@pytest.mark.parametrize("ramps, expected", [((200e-9, 40e-9), (180.0, 38.0)), ((100e-9, 80e-9), (90.0, 76.0))])
+def test_recovery_twice_as_long(ramps, expected):
+    found = figures(ramps=ramps)
+    assert found["recovery1_ns"] == pytest.approx(expected[0], abs=0.5)
+    assert found["recovery2_ns"] == pytest.approx(expected[1], abs=0.5)
+
+
 def test_dips_before_ready_are_left_out():
     time, output, reference, source, phase2, ready = run()
     output = np.where(time < READY, output - 0.2, output)
@@ -125,6 +139,22 @@ def test_phase_2_off_the_bench_clock_fails():
     shifted = np.roll(phase2, int(100e-9 / 0.5e-9))
     with pytest.raises(waveform.WaveformError, match="not within 50 ns of a CLK edge"):
         valid_window.measure(time, output, reference, source, shifted, ready, SUPPLY)
+
+
+def test_flat_phase_2_fails():
+    time, output, reference, source, phase2, ready = run()
+    with pytest.raises(waveform.WaveformError, match="no P2 (rise|fall) within 50 ns"):
+        valid_window.measure(time, output, reference, source, phase2 * 0 + SUPPLY, ready, SUPPLY)
+
+
+def test_phase_2_missing_one_edge_after_ready_fails():
+    time, output, reference, source, phase2, ready = run()
+    held = phase2.copy()
+    # P2 stays high through the whole phase 1 of the third period past READY
+    rise = FIRST + PERIOD * (int((READY - FIRST) / PERIOD) + 3)
+    held[(time >= rise - 1e-9) & (time < rise + PERIOD / 2 + 30e-9)] = SUPPLY
+    with pytest.raises(waveform.WaveformError, match="no P2 fall within 50 ns"):
+        valid_window.measure(time, output, reference, source, held, ready, SUPPLY)
 
 
 def test_no_ready_fails():

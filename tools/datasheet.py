@@ -23,22 +23,20 @@ sys.path.insert(0, str(ROOT))
 from birch import filter as biquad
 from birch import response, valid_window, waveform
 
+sys.path.insert(0, str(ROOT / "tools"))
+import results_table
+
 TOOL = "tools/datasheet.py"
 MACRO = "birch_lowpass"
 OTA = "ota"
 CONFIGURATIONS = {MACRO: "signoff/birch_lowpass.toml", OTA: "signoff/ota.toml"}
-COLUMNS = ("row", "where", "value", "unit", "netlist")
 WAKE_CORNER = "ss_1v08_m20c"
 CLOCK_HZ = 2e6
 PLACEHOLDER = re.compile(r"^\{\{(\w+)\}\}$")
 
 # Benches whose figures come from no transistor netlist
-SOURCES = {
-    "model": "model",
-    "sequencer": "RTL",
-    "sequencer_flow": "sequencer flow",
-    "layout_rules": "drawn layout",
-}
+# The same words as the README's results table
+SOURCES = {"model": "model", **results_table.COMMAND_SOURCES}
 
 
 class DatasheetError(Exception):
@@ -168,22 +166,13 @@ def read_values(path, corners, shown):
     """(row, corner, condition, value, unit, netlist) of each line of a values.csv."""
     if not path.is_file():
         raise DatasheetError(f"{shown}: no values; run signoff run first")
-    lines = list(csv.reader(path.read_text().splitlines()))
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise DatasheetError(f"{shown}: header is not {','.join(COLUMNS)}")
-    values = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise DatasheetError(f"{shown}, line {number}: {len(fields)} fields, not {len(COLUMNS)}")
-        row, where, value, unit, netlist = fields
-        try:
-            value = float(value)
-        except ValueError:
-            raise DatasheetError(f"{shown}, line {number}: value {value!r} is not a number") from None
-        corner, _, condition = where.replace(",", " ", 1).partition(" ")
+    try:
+        values = results_table.read_values(path)
+    except results_table.TableError as error:
+        raise DatasheetError(str(error).replace(str(path), shown)) from None
+    for row, corner, *_ in values:
         if corner not in corners:
-            raise DatasheetError(f"{shown}, line {number}: {corner!r} is not a corner of the configuration")
-        values.append((row, corner, condition.strip(), value, unit, netlist))
+            raise DatasheetError(f"{shown}: row {row} at {corner!r}, which is not a corner of the configuration")
     return values
 
 
@@ -222,6 +211,7 @@ class Run:
         corners = corners_of(self.configuration)
         values = read_values(self.values_path, corners, self.values_shown)
         self.rows = self.collect(values, pending)
+        self.check_limits(report_path)
 
     def collect(self, values, pending):
         specs = {spec["name"]: spec for spec in self.configuration.get("spec", [])}
@@ -259,6 +249,32 @@ class Run:
                 }
             rows.append(entry)
         return rows
+
+    def check_limits(self, shown):
+        """Each judged row's limits as the run printed them, against the configuration now.
+
+        The report hashes no configuration, so a limit changed after the run would
+        otherwise pass unseen.
+        """
+        for spec in self.configuration.get("spec", []):
+            item = self.item("spec", spec["name"])
+            if item is None or item.get("status") not in ("pass", "fail"):
+                continue
+            if "no [[bench]] named" in item.get("text", ""):
+                continue
+            found = re.search(r"\((at (?:least|most) [^()]*)\)", item.get("text", ""))
+            if not found:
+                raise DatasheetError(f"{shown}: row {spec['name']} carries no limits in its text")
+            printed = {}
+            for part in found.group(1).split(", "):
+                words = part.split()
+                if len(words) != 3 or words[0] != "at" or words[1] not in ("least", "most"):
+                    raise DatasheetError(f"{shown}: row {spec['name']}: limit {part!r} not understood")
+                printed["min" if words[1] == "least" else "max"] = float(words[2])
+            configured = {key: float(spec[key]) for key in ("min", "max") if key in spec}
+            if printed != configured:
+                raise DatasheetError(f"{shown}: row {spec['name']} was judged against {found.group(1)}, "
+                                     f"but {self.configuration_path} now gives {limit_text(spec)}, so the run is stale")
 
     def row(self, name):
         for entry in self.rows:
@@ -375,7 +391,8 @@ def run_names(runs, commit):
         parts.append(f"``signoff run {run.configuration_path}`` gave the verdict SIGNOFF "
                      f"{run.report['verdict']} (signoff {run.report['version']})")
     return (f"The figures come from the whole sign-off run of commit {commit}. "
-            + ", and ".join(parts) + ". Every input file of both runs equals the file in that checkout.")
+            + ", and ".join(parts) + ". Every input file that the two reports list equals the file in that checkout, and "
+            "every judged row's limits equal those of the configuration.")
 
 
 def pending_text(runs, pending):
@@ -384,8 +401,7 @@ def pending_text(runs, pending):
     for key, reason in pending.items():
         parts = key.split(":")
         if len(parts) != 3:
-            # signoff counts a missed stretch row as no failure, so it stands under a key of the project's own
-            (unmet if re.match(r"stretch row \S+ missed", reason) else unbuilt).append(f"* ``{key}``: {reason}")
+            unbuilt.append(f"* ``{key}``: {reason}")
             continue
         run = reports.get(parts[0])
         item = run.item(parts[1], parts[2]) if run else None
@@ -396,12 +412,25 @@ def pending_text(runs, pending):
             unmet.append(line + " (this run met it)")
         else:
             unmet.append(line)
+    missed = []
+    for run in runs:
+        for entry in run.rows:
+            spec = entry["spec"]
+            found = [(corner, result) for corner, result in entry["corners"].items() if result]
+            worst = min(found, key=lambda pair: pair[1]["margin"], default=None)
+            if spec.get("stretch") and worst and worst[1]["margin"] < 0:
+                corner, result = worst
+                missed.append(f"* ``{entry['name']}`` ({run.name}): {number(result['value'])} {result['unit']} "
+                              f"at {corner}, against {limit_text(spec)} {result['unit']}".rstrip())
     text = []
     if unbuilt:
         text += ["The parts below are not built yet, so their rows are not measured.", ""] + unbuilt + [""]
     if unmet:
         text += ["The rows below are built but not met by the sign-off run, each for the reason given.",
                  ""] + unmet + [""]
+    if missed:
+        text += ["The stretch rows below are missed by the sign-off run, each at its worst corner. They gate "
+                 "nothing, so signoff/pending does not list them.", ""] + missed + [""]
     if not text:
         text = ["Every row of the specification is built and met.", ""]
     return "\n".join(text).rstrip()
@@ -437,19 +466,6 @@ def pyplot():
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 8})
     return plt
-
-
-def sampled_step(path):
-    """(samples, step, rate) of a response bench's response.dat, as birch.response reads it."""
-    time, (output, reference, phase2, level) = waveform.read(path, ["v(out)", "v(vsg)", "v(p2)", "v(in_s)"])
-    step_time = response.step_instant(time, level)
-    edges = waveform.end_of_phase(time, phase2)
-    instants = np.concatenate([edges[edges < step_time][-1:], edges[edges > step_time]])
-    if instants.size < 9:
-        raise DatasheetError(f"{path}: too few phase-2 samples around the step")
-    samples = waveform.at(time, output - reference, instants)
-    inputs = waveform.at(time, level, instants)
-    return samples, inputs[-1] - inputs[0], 1.0 / np.median(np.diff(instants[1:]))
 
 
 def read_model_response(path, shown):
@@ -509,7 +525,7 @@ def plot_response(root, build, run, output, label):
                   color="0.3", lw=1, label="ideal H(z) of the capacitor arrays")
         points = np.linspace(0.0, CLOCK_HZ / 2, 41)
         for corner, path in paths.items():
-            samples, step, rate = sampled_step(path)
+            samples, step, rate = response.sampled_step(path)
             magnitude = np.abs(response.frequency_response(samples, step, rate, points))
             axes.plot(points / 1e3, 20 * np.log10(magnitude), markers[corner], ms=3, mfc="none",
                       label=f"transistors, {corner}")
@@ -631,7 +647,8 @@ def blocks(root, build, runs, pending, commit, doc):
         [wake_shown, "by birch/valid_window.py"],
         paragraph(f"The wake bench of {label} at {WAKE_CORNER} gives the figures below, the worst of every "
                   "phase after READY. The dip is the largest fall of OUT below its end-of-phase value, and "
-                  "the recovery is the time from the CLK edge until OUT stays within 1 mV of that value."),
+                  "the recovery is the time from the CLK edge until OUT stays within 1 mV of that value, "
+                  "so it covers an overshoot above that value too, which the dip does not show."),
         table(["Phase", "CLK", "Dip (mV)", "Recovery (ns)", "End-of-phase OUT - VSG (mV)"], [
             [str(phase), level, number(window[f"dip{phase}_mv"]), number(window[f"recovery{phase}_ns"]),
              number(window[f"level{phase}_mv"])] for phase, level in ((1, "high"), (2, "low"))]))

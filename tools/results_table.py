@@ -23,7 +23,7 @@ class TableError(Exception):
 
 
 # Figures of the project's own commands, which signoff marks as configured
-COMMAND_SOURCES = {"sequencer": "RTL and netlist", "sequencer_flow": "routed layout"}
+COMMAND_SOURCES = {"sequencer": "RTL and netlist", "sequencer_flow": "routed layout", "layout_rules": "drawn layout"}
 
 
 def read_toml(path):
@@ -35,7 +35,7 @@ def read_toml(path):
 
 def read_extracted(path):
     """Cells that a configuration simulates from their layout."""
-    return sorted(cell["name"] for cell in read_toml(path).get("cell", []) if "layout" in cell)
+    return sorted(cell["name"].upper() for cell in read_toml(path).get("cell", []) if "layout" in cell)
 
 
 def source(row, spec, netlists, extracted):
@@ -64,6 +64,7 @@ def read_limits(path):
 
 
 def read_values(path):
+    """(row, corner, condition, value, unit, netlist) of each line of a values.csv."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -80,8 +81,8 @@ def read_values(path):
             value = float(value)
         except ValueError:
             raise TableError(f"{path}, line {number}: value {value!r} is not a number") from None
-        corner = where.split(",")[0].split()[0]
-        values.append((row, corner, value, unit, netlist))
+        corner, _, condition = where.replace(",", " ", 1).partition(" ")
+        values.append((row, corner, condition.strip(), value, unit, netlist))
     return values
 
 
@@ -106,7 +107,7 @@ def limit_text(spec):
 def table(limits, values, extracted=()):
     order = []
     by_row = {}
-    for row, corner, value, unit, netlist in values:
+    for row, corner, _, value, unit, netlist in values:
         if row not in limits:
             raise TableError(f"row {row} has no limit in the limits file")
         if corner not in CORNERS:

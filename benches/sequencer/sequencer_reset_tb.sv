@@ -6,14 +6,10 @@
 
 module sequencer_reset_tb;
 
-    localparam real PERIOD      = 500.0;
-    localparam int  HOLD_EDGE   = 3;
-    localparam int  SETTLE_EDGE = 11;
-    localparam int  READY_EDGE  = 39;
-    localparam int  SHOWN       = 10;
+    localparam int SHOWN = 10;
 
     logic clk = 1'b0;
-    logic en  = 1'b0;
+    logic en  = 1'bx;
     wire  on;
     wire  rst;
     wire  ready;
@@ -27,19 +23,16 @@ module sequencer_reset_tb;
 
     sequencer dut (.clk(clk), .en(en), .on(on), .rst(rst), .ready(ready));
 
-    always #(PERIOD / 2) clk = ~clk;
-
-    function automatic int unsigned pick(int unsigned low, int unsigned high);
-        return low + ($urandom(seed) % (high - low + 1));
-    endfunction
+`include "sequencer_counts.svh"
 
     // ========================================================================
     // Start state
     // ========================================================================
-    // EN is low from time 0, as the interface requires while VDDD ramps. The
-    // RTL's registers are given random or unknown values at time 0. The
+    // EN is unknown at time 0 and low from 0.1 ns on, as the interface
+    // requires while VDDD ramps, so the asynchronous clear is what must act.
+    // The RTL's registers are given random or unknown values at time 0. The
     // kit's cell models keep their state in primitives, which cannot be
-    // given a value, so the netlist always starts with every flip-flop at X.
+    // given a value, so the netlist starts with every flip-flop at X.
 
     task automatic start_state();
 `ifndef NETLIST
@@ -77,8 +70,8 @@ module sequencer_reset_tb;
     // ========================================================================
     // Unknown outputs
     // ========================================================================
-    // Counted from the first CLK edge onwards (the reset is applied within one
-    // clock), at every sampled instant and at every change of an output.
+    // Counted from 0.5 ns after EN falls, well before the first CLK edge, at
+    // every sampled instant and at every change of an output.
 
     // Icarus 13 gives $isunknown of a known concatenation as 1, so an X or Z
     // is found by the reduction XOR instead.
@@ -114,20 +107,15 @@ module sequencer_reset_tb;
     // ========================================================================
 
     task automatic wake_up();
-        int edge_number;
-        int on_edge      = 0;
-        int release_edge = 0;
-        int ready_edge   = 0;
+        int      on_edge;
+        int      release_edge;
+        int      ready_edge;
+        realtime ready_time;
 
-        #(pick(1, 499));
+        // Off the next rising edge, so the first edge counted is the first that sees EN
+        #(pick(1, 498));
         en = 1'b1;
-        for (edge_number = 1; edge_number <= READY_EDGE + 4; edge_number++) begin
-            @(posedge clk);
-            #1;
-            if (on === 1'b1 && on_edge == 0) on_edge = edge_number;
-            if (rst === 1'b0 && release_edge == 0) release_edge = edge_number;
-            if (ready === 1'b1 && ready_edge == 0) ready_edge = edge_number;
-        end
+        edges_to_ready(READY_EDGE + 4, on_edge, release_edge, ready_edge, ready_time);
         if (on_edge != HOLD_EDGE || release_edge != SETTLE_EDGE || ready_edge != READY_EDGE) begin
             failures++;
             $display("fail: ON at edge %0d, RST released at %0d, READY at %0d",
@@ -150,10 +138,15 @@ module sequencer_reset_tb;
         void'($urandom(seed));
         start_state();
 
-        @(posedge clk);
         #0.1;
+        en = 1'b0;
+        #0.5;
         watching = 1'b1;
-        sample("first edge");
+        sample("reset");
+        expect_outputs(3'b010, "reset");
+
+        @(posedge clk);
+        #1;
         expect_outputs(3'b010, "first edge");
 
         // EN still low for a few clocks

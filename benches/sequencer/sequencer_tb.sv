@@ -6,19 +6,9 @@
 
 module sequencer_tb;
 
-    localparam real PERIOD        = 500.0;
-    localparam int  SYNC_EDGES    = 2;
-    localparam int  HOLD_CLOCKS   = 8;
-    localparam int  SETTLE_CLOCKS = 28;
-    localparam int  EPISODES      = 1000;
-    localparam int  GLITCHES      = 500;
-    localparam int  SHOWN         = 10;
-
-    // Rising CLK edges, counted from the first one that sees EN high, at
-    // which each state is entered
-    localparam int HOLD_EDGE   = SYNC_EDGES + 1;
-    localparam int SETTLE_EDGE = HOLD_EDGE + HOLD_CLOCKS;
-    localparam int READY_EDGE  = SETTLE_EDGE + SETTLE_CLOCKS;
+    localparam int EPISODES = 1000;
+    localparam int GLITCHES = 500;
+    localparam int SHOWN    = 10;
 
     logic clk = 1'b0;
     logic en  = 1'b0;
@@ -33,7 +23,7 @@ module sequencer_tb;
 
     sequencer dut (.clk(clk), .en(en), .on(on), .rst(rst), .ready(ready));
 
-    always #(PERIOD / 2) clk = ~clk;
+`include "sequencer_counts.svh"
 
     // ========================================================================
     // Reference model
@@ -94,10 +84,6 @@ module sequencer_tb;
     // Stimulus
     // ========================================================================
 
-    function automatic int unsigned pick(int unsigned low, int unsigned high);
-        return low + ($urandom(seed) % (high - low + 1));
-    endfunction
-
     task automatic wait_edges(int count);
         repeat (count) @(posedge clk);
     endtask
@@ -119,11 +105,11 @@ module sequencer_tb;
     // numbers and the delay to READY are measured here without the model.
 
     task automatic count_test(int unsigned offset);
-        int   edge_number;
-        int   on_edge;
-        int   release_edge;
-        int   ready_edge;
+        int      on_edge;
+        int      release_edge;
+        int      ready_edge;
         realtime raised;
+        realtime ready_time;
 
         en = 1'b0;
         wait_edges(3);
@@ -131,25 +117,14 @@ module sequencer_tb;
         #(offset);
         en = 1'b1;
         raised = $realtime;
-        on_edge = 0;
-        release_edge = 0;
-        ready_edge = 0;
+        edges_to_ready(READY_EDGE + 3, on_edge, release_edge, ready_edge, ready_time);
 
-        for (edge_number = 1; edge_number <= READY_EDGE + 3; edge_number++) begin
-            @(posedge clk);
-            #1;
-            if (on === 1'b1 && on_edge == 0) on_edge = edge_number;
-            if (rst === 1'b0 && release_edge == 0) release_edge = edge_number;
-            if (ready === 1'b1 && ready_edge == 0) begin
-                ready_edge = edge_number;
-                if ($realtime - 1 - raised < 19000.0 || $realtime - 1 - raised > 19500.0) begin
-                    failures++;
-                    $display("fail: READY %0.1f ns after EN, outside 19.0 to 19.5 us",
-                             $realtime - 1 - raised);
-                end
-            end
+        if (ready_edge != 0 && (ready_time - raised < (READY_EDGE - 1) * PERIOD
+                                || ready_time - raised > READY_EDGE * PERIOD)) begin
+            failures++;
+            $display("fail: READY %0.1f ns after EN, outside %0.1f to %0.1f ns", ready_time - raised,
+                     (READY_EDGE - 1) * PERIOD, READY_EDGE * PERIOD);
         end
-
         if (on_edge != HOLD_EDGE || release_edge != SETTLE_EDGE || ready_edge != READY_EDGE) begin
             failures++;
             $display("fail: EN at +%0d ns: ON at edge %0d, RST released at %0d, READY at %0d",
@@ -222,8 +197,6 @@ module sequencer_tb;
         end
         $display("seed = %0d", seed);
         void'($urandom(seed));
-
-        foreach (drops[state]) drops[state] = 0;
 
         count_test(1);
         count_test(120);

@@ -56,8 +56,8 @@ open, so neither reference has a path to VSS.
 
 The constant-gm bias runs its beta multiplier in weak inversion (K = 8), so
 its current follows kT/q over R. A diode stacked on the unit NMOS gives every
-cascode gate, so the K device and both output sinks sit at the diode's drain
-voltage. Each OTA receives its bias current through an NMOS switch that ON
+cascode gate, so the K device and both output sinks see the diode's
+drain-source voltage. Each OTA receives its bias current through an NMOS switch that ON
 closes.
 
 The OTA is drawn in Magic from the kit's device generators and every
@@ -160,8 +160,9 @@ The output noise (a stretch row, which gates nothing) is an estimate from
 .noise and kT/C. kT/C alone gives 136, 119 and 156 uVrms at tt,
 ss_1v08_m20c and ff_1v32_85c, and the OTAs' own sampled noise sets the rest.
 Three OTA changes screened at tt gave at best 330 uVrms (`doc/failures.rst`,
-entry 18), so the row needs a change of architecture and stays in
-`signoff/pending`. The model's THD is the model's alone, because a
+entry 18), so the row needs a change of architecture. signoff prints it as
+missed and counts it as no failure, so it is not in `signoff/pending`, and
+the datasheet lists it under its open items. The model's THD is the model's alone, because a
 transistor record long enough for -50 dBc does not fit in CI. Outside CI,
 `make thd-check` ran the transistors for the 20 kHz tone at tt and
 ss_1v08_m20c and gave -83.7 and -75.3 dBc against the model's -92.0 and
@@ -236,9 +237,9 @@ reproduced by the model), W2 (the model fault) and W5 (the datasheet reads
 only the whole runs).
 
 The verdict of that run is SIGNOFF OPEN for both configurations. Every
-failure that it prints is listed in `signoff/pending`, with the noise row,
-the fault aimed at the THD row that was not found, and the rows that the
-tools cannot serve.
+failure that it prints is listed in `signoff/pending`, with the fault aimed
+at the THD row that was not found, and the rows that the tools cannot
+serve.
 
 The whole-macro benches (function and wake) can stop at a CLK edge on a NaN
 that ngspice keeps across the retries of a rejected step, after the kit's
@@ -290,7 +291,8 @@ sign-off command. `signoff run` judges the macro against the locked limits in
 `signoff/ota.toml`. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`, which is the one list of unmet figures and of parts not
-built yet.
+built yet. A missed stretch row gates nothing and is printed by every run
+instead.
 
 ## 6. Documents
 
