@@ -109,7 +109,7 @@ Every row of the specification that is built is met at every corner, except
 the stretch row on output noise, as the table below shows. Where a row runs
 at several conditions of one corner (clock phase, integrator, clock level),
 the table gives the worst of them. All figures come from the CI run of
-commit 56e372c on a clean clone with 8 cores, and
+commit eb5d513 on a clean clone with 8 cores, and
 `tools/results_table.py --configuration signoff/birch_lowpass.toml` wrote
 the table from that run's `spec/values.csv`. The Source column says what
 each figure comes from. The transistor benches simulate the OTA from its
@@ -125,36 +125,36 @@ ready_margin and those below it are the project's own. The datasheet
 
 | Row | Limit | tt | ss_1v08_m20c | ff_1v32_85c | Unit | Source |
 |---|---|---|---|---|---|---|
-| f3db | 92 to 108 | 99.42 | 99.44 | 99.44 | kHz | schematic, ota extracted |
-| gain_dc | -0.5 to 0.5 | 0.002197 | 0.002353 | 0.003511 | dB | schematic, ota extracted |
-| function_typ | -0.5 to 0.5 | -0.00264 |  |  | dB | schematic, ota extracted |
-| ota_gain | at least 60 | 77.61 | 82.62 | 75.33 | dB | schematic, ota extracted |
-| ota_pm | at least 55 | 67.67 | 72.1 | 62.82 | deg | schematic, ota extracted |
-| active_power | at most 80 | 37.26 |  |  | uW | schematic, ota extracted |
-| pd_current | at most 0.5 | 0.002373 | 0.0004551 | 0.04799 | uA | schematic, ota extracted |
-| bias_startup | at most 4 | 0.212 | 1.103 | 0.2411 | us | schematic, ota extracted |
-| wake_up | at most 20 | 15.65 | 15.66 | 15.65 | us | schematic, ota extracted |
+| f3db | 92 to 108 | 99.42 | 99.44 | 99.44 | kHz | schematic, OTA extracted |
+| gain_dc | -0.5 to 0.5 | 0.002197 | 0.002353 | 0.003511 | dB | schematic, OTA extracted |
+| function_typ | -0.5 to 0.5 | -0.00264 |  |  | dB | schematic, OTA extracted |
+| ota_gain | at least 60 | 77.61 | 82.62 | 75.33 | dB | schematic, OTA extracted |
+| ota_pm | at least 55 | 67.67 | 72.1 | 62.82 | deg | schematic, OTA extracted |
+| active_power | at most 80 | 37.26 |  |  | uW | schematic, OTA extracted |
+| pd_current | at most 0.5 | 0.002373 | 0.0004551 | 0.04799 | uA | schematic, OTA extracted |
+| bias_startup | at most 4 | 0.212 | 1.103 | 0.2411 | us | schematic, OTA extracted |
+| wake_up | at most 20 | 15.65 | 15.66 | 15.65 | us | schematic, OTA extracted |
 | thd | at most -50 | -91.97 | -91.75 | -95.15 | dBc | model |
 | model_agreement | at most 3 | 0.1021 | 0.1099 | 0.1314 | % | model |
 | noise | at most 200 | 390.9 | 347.7 | 447.6 | uVrms | model |
-| offset_sigma | at most 5 | 4.007 |  |  | mV | schematic, ota extracted |
+| offset_sigma | at most 5 | 4.007 |  |  | mV | schematic, OTA extracted |
 | sequencer_failures | at most 0 | 0 |  |  |  | RTL and netlist |
 | sequencer_unknown | at most 0 | 0 |  |  |  | RTL and netlist |
-| flow_setup_slow | at least 0 | 397.7 |  |  | ns | routed layout |
-| flow_hold_slow | at least 0 | 0.301 |  |  | ns | routed layout |
+| flow_setup_slow | at least 0 | 397.8 |  |  | ns | routed layout |
+| flow_hold_slow | at least 0 | 0.3 |  |  | ns | routed layout |
 | flow_setup_fast | at least 0 | 398.5 |  |  | ns | routed layout |
-| flow_hold_fast | at least 0 | 0.127 |  |  | ns | routed layout |
+| flow_hold_fast | at least 0 | 0.126 |  |  | ns | routed layout |
 | flow_route_violations | at most 0 | 0 |  |  |  | routed layout |
-| ready_margin | at least 0 | 3.496 | 3.495 | 3.496 | us | schematic, ota extracted |
-| pd_current_no_vddd | at most 0.5 | 0.002648 | 0.0004623 | 0.05321 | uA | schematic, ota extracted |
-| bias_ripple | at most 5 | 0.009392 | 0.001661 | 0.01006 | mV | schematic, ota extracted |
-| pd_references | at most 0.025 | 0.001344 | 0.0001317 | 0.01964 | uA | schematic, ota extracted |
-| response_start | at least 1 | 1 | 1 | 1 |  | schematic, ota extracted |
-| offset_start | at least 1 | 1 |  |  |  | schematic, ota extracted |
-| bias_ratio1 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, ota extracted |
-| bias_ratio2 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, ota extracted |
-| ota_ratio1 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, ota extracted |
-| ota_ratio2 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, ota extracted |
+| ready_margin | at least 0 | 3.496 | 3.495 | 3.496 | us | schematic, OTA extracted |
+| pd_current_no_vddd | at most 0.5 | 0.002648 | 0.0004623 | 0.05321 | uA | schematic, OTA extracted |
+| bias_ripple | at most 5 | 0.009392 | 0.001661 | 0.01006 | mV | schematic, OTA extracted |
+| pd_references | at most 0.025 | 0.001344 | 0.0001317 | 0.01964 | uA | schematic, OTA extracted |
+| response_start | at least 1 | 1 | 1 | 1 |  | schematic, OTA extracted |
+| offset_start | at least 1 | 1 |  |  |  | schematic, OTA extracted |
+| bias_ratio1 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, OTA extracted |
+| bias_ratio2 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, OTA extracted |
+| ota_ratio1 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, OTA extracted |
+| ota_ratio2 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, OTA extracted |
 
 The output noise (a stretch row, which gates nothing) is an estimate from
 .noise and kT/C. kT/C alone gives 136, 119 and 156 uVrms at tt,
@@ -215,19 +215,19 @@ ss_1v08_m20c, but the model bench stopped at ff_1v32_85c, so signoff counts
 it as not caught, and it stands in `signoff/pending` as a listed miss
 (`doc/failures.rst`, entry 17).
 
-The CI run took 1284 s in all. `signoff run` of the macro took 1211 s, of
-which 170 s were the three faults, and that of the OTA 20 s. The run times
+The CI run took 1304 s in all. `signoff run` of the macro took 1227 s, of
+which 174 s were the three faults, and that of the OTA 18 s. The run times
 of each bench in that run are given below, each run on one thread with up
 to 8 side by side. The function deck sets the wall time.
 
 | Bench | Runs | Minutes a run |
 |-------|------|---------------|
-| function | 1 | 17.3 |
-| wake | 11 | 1.0 to 6.2 |
+| function | 1 | 17.5 |
+| wake | 11 | 1.1 to 7.3 |
 | offset | 24 | 1.1 to 1.5 |
-| model | 3 | 3.0 to 3.1 |
-| response | 3 | 2.7 to 3.0 |
-| sequencer_flow | 1 | 0.6 |
+| model | 3 | 2.8 to 3.1 |
+| response | 3 | 2.7 to 2.9 |
+| sequencer_flow | 1 | 0.8 |
 | loop, bias, powerdown, sequencer | 22 | 0.3 at most |
 
 The cases of the design review that this work covers are named in
