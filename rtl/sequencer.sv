@@ -21,6 +21,8 @@ module sequencer (
     localparam int HOLD_CLOCKS   = 8;
     localparam int SETTLE_CLOCKS = 28;
 
+    logic       clock_enable;
+    logic       clk_gated;
     logic       enable_meta;
     logic       enable_sync;
     state_t     state;
@@ -29,13 +31,37 @@ module sequencer (
     logic [4:0] count_next;
 
     // ========================================================================
+    // Clock gate
+    // ========================================================================
+    // Every flip-flop runs on clk_gated, which stops in power-down and once
+    // READY is reached, so the flip-flops draw no clock power while idle.
+    //
+    // EN is asynchronous, so its rise can reach the gate's latch at a rising
+    // CLK edge and give a runt or late clk_gated edge just as the clear is
+    // released. At that instant every flip-flop but enable_meta has D equal
+    // to Q, because enable_sync's D is the cleared enable_meta and the state
+    // register and counter hold OFF and 0 while enable_sync is low. Neither a
+    // runt edge nor a recovery violation can change them. enable_meta can go
+    // metastable, and has a whole period to settle before the second stage
+    // samples it. The gate closes on READY synchronously, and EN low clears
+    // every flip-flop whatever the clock does.
+
+    assign clock_enable = en && (state != READY);
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (clk_gated),
+        .CLK  (clk),
+        .GATE (clock_enable)
+    );
+
+    // ========================================================================
     // Enable synchroniser
     // ========================================================================
     // EN low clears every flip-flop at once. Only the release is synchronised,
     // and the state register and counter hold their reset values until
     // enable_sync rises, so their own release needs no recovery margin.
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge clk_gated or negedge en) begin
         if (!en) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
@@ -82,7 +108,7 @@ module sequencer (
         endcase
     end
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge clk_gated or negedge en) begin
         if (!en) begin
             state <= OFF;
             count <= '0;

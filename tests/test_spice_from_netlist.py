@@ -195,6 +195,7 @@ def test_kit_port_order():
     assert ports["sg13g2_inv_1"] == ["Y", "A", "VDD", "VSS"]
     assert ports["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
     assert ports["sg13g2_tiehi"] == ["L_HI", "VDD", "VSS"]
+    assert ports["sg13g2_lgcp_1"] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
 
 # ============================================================================
 # Refused netlists
@@ -293,6 +294,7 @@ def test_committed_sequencer_matches_kit():
     lines = (ROOT / "cells" / "sequencer.spice").read_text().splitlines()
     assert "generated" in " ".join(lines[:5]).lower()
     assert ".subckt sequencer clk en on rst ready vddd vss" in lines
+    assert "xclock_gate clk_gated clk clock_enable vddd vss sg13g2_lgcp_1" in lines
 
     instances = [line.split() for line in lines if line.startswith("x")]
     assert instances

@@ -12,7 +12,7 @@ set netlist build/sequencer/sequencer.v
 # Elaboration
 # ============================================================================
 
-# Cell views give check the pin directions
+# Cell views give check the pin directions and the instantiated clock gate its ports
 read_liberty -lib $liberty
 read_slang rtl/sequencer.sv
 hierarchy -check -top sequencer
