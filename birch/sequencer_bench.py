@@ -24,8 +24,9 @@ NETLIST_RESET_SEEDS = (51, 52)
 FIGURE = re.compile(r"^([a-z_]+) = (-?\d+)$")
 DETAIL = re.compile(r"^(fail|unknown): \S")
 REQUIRED = {
-    "sequencer_tb": ("checks", "failures"),
-    "sequencer_reset_tb": ("checks", "unknown_outputs", "failures"),
+    "sequencer_tb": ("checks", "gated_edges_off", "gated_edges_ready", "failures"),
+    "sequencer_reset_tb": ("checks", "unknown_outputs", "gated_edges_off", "gated_edges_ready",
+                           "failures"),
 }
 
 
@@ -139,11 +140,12 @@ def run_all(rtl, work):
     reset_image = work / "sequencer_reset_tb.vvp"
     netlist_model_image = work / "sequencer_tb_netlist.vvp"
     netlist_reset_image = work / "sequencer_reset_tb_netlist.vvp"
-    compile_bench([model_bench, rtl], model_image)
-    compile_bench([reset_bench, rtl], reset_image)
-    compile_bench([model_bench, *cell_models(), netlist], netlist_model_image)
-    compile_bench([reset_bench, *cell_models(), netlist], netlist_reset_image,
-                  defines=["NETLIST"])
+    # The RTL instantiates the kit's clock gate, so every image takes the cell models
+    models = cell_models()
+    compile_bench([model_bench, *models, rtl], model_image)
+    compile_bench([reset_bench, *models, rtl], reset_image)
+    compile_bench([model_bench, *models, netlist], netlist_model_image)
+    compile_bench([reset_bench, *models, netlist], netlist_reset_image, defines=["NETLIST"])
 
     runs = []
     runs += [(model_image, "sequencer_tb", seed, [], "model") for seed in MODEL_SEEDS]
@@ -156,17 +158,18 @@ def run_all(rtl, work):
     runs += [(netlist_reset_image, "sequencer_reset_tb", seed, [], "netlist_reset")
              for seed in NETLIST_RESET_SEEDS]
 
-    failures = 0
-    unknowns = 0
+    totals = dict.fromkeys(("failures", "unknown_outputs", "gated_edges_off", "gated_edges_ready"), 0)
     for image, bench, seed, options, kind in runs:
         log = work / f"{kind}_{seed}.log"
         figures = simulate(image, bench, seed, options, log)
-        failures += figures["failures"]
-        unknowns += figures.get("unknown_outputs", 0)
+        for name in totals:
+            totals[name] += figures.get(name, 0)
         print(f"{kind} seed {seed}: failures {figures['failures']}, "
               f"unknown outputs {figures.get('unknown_outputs', '-')}, "
+              f"gated clock edges {figures['gated_edges_off']} off "
+              f"and {figures['gated_edges_ready']} in READY, "
               f"checks {figures['checks']}", file=sys.stderr)
-    return failures, unknowns
+    return totals
 
 
 def main(argv=None):
@@ -183,13 +186,13 @@ def main(argv=None):
         work = ROOT / "build" / "sequencer" / "bench"
 
     try:
-        failures, unknowns = run_all(args.rtl, work.resolve())
+        totals = run_all(args.rtl, work.resolve())
     except BenchError as error:
         print(f"sequencer_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknowns}")
+    for name, value in totals.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -47,6 +47,20 @@ def test_reset_runs():
     assert (unknown["unknown_outputs"], unknown["failures"]) == (6, 6)
 
 
+def test_gated_clock_edges_kept_apart():
+    figures = bench.parse(case("reset_gate_open.txt"), "sequencer_reset_tb")
+    assert (figures["gated_edges_off"], figures["gated_edges_ready"]) == (9, 8)
+    assert figures["failures"] == 17
+
+
+@pytest.mark.parametrize("name", ["gated_edges_off", "gated_edges_ready"])
+def test_run_without_gated_clock_count_fails(name):
+    text = "".join(line for line in case("model_pass.txt").splitlines(keepends=True)
+                   if not line.startswith(name))
+    with pytest.raises(bench.BenchError, match=f"no {name}"):
+        bench.parse(text, "sequencer_tb")
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled.txt", "not understood"),
     ("no_end.txt", "end marker"),
@@ -75,18 +89,36 @@ def test_empty_output_fails():
 # ============================================================================
 
 def test_design_passes(tmp_path):
-    assert bench.run_all(RTL, tmp_path) == (0, 0)
+    assert bench.run_all(RTL, tmp_path) == {"failures": 0, "unknown_outputs": 0,
+                                           "gated_edges_off": 0, "gated_edges_ready": 0}
 
 
 def test_ready_from_one_state_bit_fails(tmp_path):
     rtl = broken_copy(tmp_path, "assign ready = (state == READY);", "assign ready = state[1];")
-    failures, unknowns = bench.run_all(rtl, tmp_path / "run")
-    assert failures > 0
-    assert unknowns == 0
+    totals = bench.run_all(rtl, tmp_path / "run")
+    assert totals["failures"] > 0
+    assert totals["unknown_outputs"] == 0
+
+
+def test_gate_left_open_after_ready_fails(tmp_path):
+    rtl = broken_copy(tmp_path, "assign clock_enable = en && (state != READY);",
+                      "assign clock_enable = en;")
+    totals = bench.run_all(rtl, tmp_path / "run")
+    assert totals["gated_edges_ready"] > 0
+    assert totals["gated_edges_off"] == 0
+    assert totals["failures"] >= totals["gated_edges_ready"]
+
+
+def test_gate_open_with_en_low_fails(tmp_path):
+    rtl = broken_copy(tmp_path, "assign clock_enable = en && (state != READY);",
+                      "assign clock_enable = (state != READY);")
+    totals = bench.run_all(rtl, tmp_path / "run")
+    assert totals["gated_edges_off"] > 0
+    assert totals["failures"] >= totals["gated_edges_off"]
 
 
 def test_state_register_without_reset_gives_unknown_outputs(tmp_path):
-    old = """    always_ff @(posedge clk or negedge en) begin
+    old = """    always_ff @(posedge clk_gated or negedge en) begin
         if (!en) begin
             state <= OFF;
             count <= '0;
@@ -95,23 +127,24 @@ def test_state_register_without_reset_gives_unknown_outputs(tmp_path):
             count <= count_next;
         end
     end"""
-    new = """    always_ff @(posedge clk) begin
+    new = """    always_ff @(posedge clk_gated) begin
         state <= state_next;
         count <= count_next;
     end"""
     rtl = broken_copy(tmp_path, old, new)
-    failures, unknowns = bench.run_all(rtl, tmp_path / "run")
-    assert failures > 0
-    assert unknowns > 0
+    totals = bench.run_all(rtl, tmp_path / "run")
+    assert totals["failures"] > 0
+    assert totals["unknown_outputs"] > 0
 
 
 def test_reset_only_on_the_clock_gives_unknown_outputs(tmp_path):
     rtl = tmp_path / "sequencer.sv"
     text = RTL.read_text()
-    assert text.count("always_ff @(posedge clk or negedge en)") == 2
-    rtl.write_text(text.replace("always_ff @(posedge clk or negedge en)", "always_ff @(posedge clk)"))
-    failures, unknowns = bench.run_all(rtl, tmp_path / "run")
-    assert unknowns > 0
+    assert text.count("always_ff @(posedge clk_gated or negedge en)") == 2
+    rtl.write_text(text.replace("always_ff @(posedge clk_gated or negedge en)",
+                                "always_ff @(posedge clk_gated)"))
+    totals = bench.run_all(rtl, tmp_path / "run")
+    assert totals["unknown_outputs"] > 0
 
 
 def test_rtl_that_does_not_compile_fails(tmp_path):

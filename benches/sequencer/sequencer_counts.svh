@@ -1,8 +1,8 @@
 // ----------------------------------------------------------------------------
 // sequencer_counts.svh   sequence counts and clock shared by the benches
 // ----------------------------------------------------------------------------
-// Included inside a bench module that declares clk, en, on, rst, ready and
-// seed.
+// Included inside a bench module that declares clk, en, on, rst, ready, seed
+// and failures, and names its sequencer instance dut.
 
     localparam real PERIOD        = 500.0;
     localparam int  SYNC_EDGES    = 2;
@@ -42,4 +42,39 @@
             if (rst === 1'b0 && release_edge == 0) release_edge = edge_number;
             if (ready === 1'b1 && ready_edge == 0) ready_edge = edge_number;
         end
+    endtask
+
+    // ========================================================================
+    // Gated clock
+    // ========================================================================
+    // Rising edges of the sequencer's gated clock while EN is low or once
+    // READY is high, where the gate must hold it low. EN and READY are read
+    // 0.5 ns late, so that READY rising at an edge does not count that edge.
+    // The benches never move EN within 1 ns of a CLK edge. A step to X
+    // counts as an edge too.
+
+    int  gated_edges_off   = 0;
+    int  gated_edges_ready = 0;
+    wire en_before;
+    wire ready_before;
+
+    assign #0.5 en_before    = en;
+    assign #0.5 ready_before = ready;
+
+    always @(posedge dut.clk_gated) begin
+        if (en_before !== 1'b1) begin
+            gated_edges_off++;
+            if (gated_edges_off <= 3)
+                $display("fail: gated clock rose at %0.1f ns with EN low", $realtime);
+        end else if (ready_before !== 1'b0) begin
+            gated_edges_ready++;
+            if (gated_edges_ready <= 3)
+                $display("fail: gated clock rose at %0.1f ns after READY", $realtime);
+        end
+    end
+
+    task automatic report_gated_clock();
+        failures += gated_edges_off + gated_edges_ready;
+        $display("gated_edges_off = %0d", gated_edges_off);
+        $display("gated_edges_ready = %0d", gated_edges_ready);
     endtask

@@ -167,6 +167,7 @@ module sequencer_reset_tb;
         wake_up();
 
         sample("end");
+        report_gated_clock();
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknowns);
         $display("failures = %0d", failures);

@@ -11,7 +11,7 @@ module sequencer_tb;
     localparam int SHOWN    = 10;
 
     logic clk = 1'b0;
-    logic en  = 1'b0;
+    logic en  = 1'bx;
     wire  on;
     wire  rst;
     wire  ready;
@@ -198,6 +198,11 @@ module sequencer_tb;
         $display("seed = %0d", seed);
         void'($urandom(seed));
 
+        // EN starts unknown and falls, because the clock is gated off while
+        // EN is low and only EN's fall clears the RTL's registers
+        #0.1;
+        en = 1'b0;
+
         count_test(1);
         count_test(120);
         count_test(249);
@@ -219,6 +224,7 @@ module sequencer_tb;
         $display("drops_hold = %0d", drops[1]);
         $display("drops_settle = %0d", drops[2]);
         $display("drops_ready = %0d", drops[3]);
+        report_gated_clock();
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("end of sequencer_tb");
