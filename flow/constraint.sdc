@@ -15,10 +15,13 @@ set_timing_derate -late  1.05
 # Inputs and outputs
 # ============================================================================
 
-# EN is asynchronous and reaches only the flip-flops' reset pins. Its release
-# is resynchronised by two flip-flops, and the state register and counter
-# hold their reset values until the second one rises, so no path from EN
-# has a clock relation to meet.
+# EN is asynchronous. It reaches the flip-flops' reset pins and, through the
+# enable gate, the GATE pin of the clock gate's latch. Its release is
+# resynchronised by two flip-flops, and the state register and counter hold
+# their reset values until the second one rises. A latch that catches EN
+# rising at a CLK edge can give a runt or late gated edge, but it finds
+# every flip-flop except the first synchroniser stage with D equal to Q, so
+# no path from EN has a clock relation to meet.
 set_false_path -from [get_ports en]
 
 # ON, RST and READY are levels for the analog blocks, which sample none of
