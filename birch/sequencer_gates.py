@@ -6,10 +6,16 @@ import numpy as np
 
 from birch import waveform
 
-ON_CLOCKS = (2, 3)
 HOLD_CLOCKS = 8
 SETTLE_CLOCKS = 28
-READY_CLOCKS = (38, 39)
+
+# ON and READY are launched this many whole clock periods after EN. EN is
+# asynchronous, so within the synchroniser's capture window of a CLK edge
+# that edge may or may not be taken, and the launch may then lie up to the
+# window outside the range.
+ON_PERIODS = (2, 3)
+READY_LAUNCH_PERIODS = (38, 39)
+CAPTURE_WINDOW = 1e-9
 
 # Any rise of the gated clock through a quarter of the supply is an edge,
 # so that a runt pulse counts too
@@ -41,6 +47,12 @@ def clocks_to(clock_rises, start, event):
     if not event > start:
         raise waveform.WaveformError("an output moved before EN rose")
     return int(np.count_nonzero((clock_rises > start) & (clock_rises <= event)))
+
+
+def launched_in_time(launch, enabled, period, periods):
+    """The launching CLK edge lies within the whole periods after EN, or the capture window outside."""
+    delay = launch - enabled
+    return periods[0] * period - CAPTURE_WINDOW <= delay <= periods[1] * period + CAPTURE_WINDOW
 
 
 def edges_between(rises, start, stop):
@@ -121,9 +133,10 @@ def measure(time, clock, enable, on, reset, ready, vddd, current, gated):
     hold_clocks = release_clocks - on_clocks
     settle_clocks = ready_clocks - release_clocks
     launch = clock_rises[clock_rises <= readied][-1]
-    counts_ok = (ON_CLOCKS[0] <= on_clocks <= ON_CLOCKS[1] and hold_clocks == HOLD_CLOCKS
-                 and settle_clocks == SETTLE_CLOCKS
-                 and READY_CLOCKS[0] <= ready_clocks <= READY_CLOCKS[1])
+    on_launch = clock_rises[clock_rises <= switched_on][-1]
+    counts_ok = (launched_in_time(on_launch, enabled, period, ON_PERIODS)
+                 and hold_clocks == HOLD_CLOCKS and settle_clocks == SETTLE_CLOCKS
+                 and launched_in_time(launch, enabled, period, READY_LAUNCH_PERIODS))
 
     # EN low for one clock after READY
     outputs = {"on": on, "rst": reset, "ready": ready}
@@ -162,6 +175,7 @@ def measure(time, clock, enable, on, reset, ready, vddd, current, gated):
         "counts_ok": int(counts_ok),
         "off_ok": int(off_ok),
         "ready_clocks": ready_clocks,
+        "ready_launch_periods": (launch - enabled) / period,
         "on_clocks": on_clocks,
         "hold_clocks": hold_clocks,
         "settle_clocks": settle_clocks,

@@ -36,7 +36,7 @@ def steps(time, start, changes):
 
 
 def bench(offset=230e-9, on_edge=2, release_edge=10, ready_edge=38, extra_gated=(), runt=None,
-          ready_after_drop=False):
+          ready_after_drop=False, missed=False):
     """Waveforms of a sequencer that first sees EN at the first CLK edge to
     cross mid-supply after EN's ramp starts.
 
@@ -55,6 +55,8 @@ def bench(offset=230e-9, on_edge=2, release_edge=10, ready_edge=38, extra_gated=
     enable = steps(time, 0.0, [(enabled, SUPPLY), (dropped, 0.0), (raised_again, SUPPLY)])
 
     counted = rises[rises + EDGE / 2 > enabled]
+    if missed:
+        counted = counted[1:]
 
     def after(edge):
         return counted[edge] + EDGE + OUTPUT_DELAY
@@ -124,6 +126,23 @@ def test_edge_caught_before_en_crossing_counts_38():
     figures = gates.measure(*bench(offset=0.1e-9))
     assert (figures["on_clocks"], figures["ready_clocks"]) == (2, 38)
     assert figures["counts_ok"] == 1
+
+
+def test_edge_missed_just_after_en_crossing_counts_40():
+    # EN crosses 0.1 ns before the CLK edge, inside the capture window, and
+    # the synchroniser takes the next edge
+    figures = gates.measure(*bench(offset=499.9e-9, missed=True))
+    assert (figures["on_clocks"], figures["ready_clocks"]) == (4, 40)
+    assert figures["ready_launch_periods"] == pytest.approx(39 + 0.1e-9 / PERIOD, abs=1e-4)
+    assert figures["counts_ok"] == 1
+
+
+def test_edge_missed_outside_the_capture_window_fails():
+    # EN crosses 5 ns before the CLK edge, which a working synchroniser takes
+    figures = gates.measure(*bench(offset=495e-9, missed=True))
+    assert figures["ready_clocks"] == 40
+    assert figures["counts_ok"] == 0
+    assert figures["gates_ok"] == 0
 
 
 @pytest.mark.parametrize("edges, bad", [
