@@ -114,10 +114,15 @@ simulations of the extracted OTA.
 
 With EN high, the macro runs from the 2 MHz clock. With EN low, the
 sequencer holds ON low, so the bias, the OTAs and the clock generator are
-off and the reset switches are open. Neither reference then has a path to
-VSS. While VDDD is at 0 V, pull-downs on VDDA hold ON and RST low, so the
-analog blocks stay off without the digital supply. CLK may run or stop in
-power-down. The power-down rows hold at either clock level.
+off and the reset switches are open. The references then supply only the
+leakage of the open switches (pd_references, mostly from VSG through the
+open reset gates). While VDDD is at 0 V, pull-downs on VDDA hold ON and RST
+low, so the analog blocks stay off without the digital supply. CLK may run
+or stop in power-down. The sequencer gates its own clock while EN is low and
+after READY, so in power-down no flip-flop toggles. The power-down rows
+pd_current and pd_current_no_vddd hold CLK at either level, and
+pd_current_clocked runs CLK at 2 MHz and adds the VDDD current of the
+sequencer's standard cells.
 
 {{power_table}}
 

@@ -361,38 +361,43 @@ What failed
 Cause
    A frozen copy of the wake deck of commit 803e905 at ss_1v08_m20c
    (tests/cases/nan_clock_edge) stops at 6.50054 us on every run. Every node
-   of the last accepted time point is finite (1.44 V at most). At a CLK
-   edge, Newton iterates in the sequencer's flip-flop nodes swing by tens of
-   volts, since the kit's PSP model has no voltage limiting, and at such
-   voltages PSP returns NaN (a single transistor gave 1e15 A at -1e9 V and
-   no operating point at -1e10 V). ngspice then retries the rejected step
-   without restoring the last accepted solution, and the OSDI devices are
-   evaluated at the leftover iterate, which holds NaN, so every retry fails
-   down to a step of 1e-20 s. The built-in models predict from their own
-   history and do not see it. A rebuilt r3_cmc model with checks on its
-   outputs saw NaN only in its inputs, so rppd is cleared, and turning off
-   PSP's induced gate noise changed nothing. VSG is named only as the first
-   free node.
+   of the last accepted time point is finite (1.44 V at most). The step that
+   fails is the one that ngspice cuts to end on the breakpoint at the end of
+   a 1 ns CLK ramp, so a single Newton solve of about half the ramp must
+   switch the clock inverters and latches of all nine sequencer flip-flops
+   at once. Its iterates reach thousands of volts in a flip-flop's latch
+   nodes, since the kit's PSP model has no voltage limiting, and then spread
+   to the whole circuit. At such voltages PSP returns NaN (a single
+   transistor gave 1e15 A at -1e9 V and no operating point at -1e10 V).
+   ngspice then retries the rejected step without restoring the last
+   accepted solution, and the OSDI devices, which have no predictor, are
+   evaluated at the leftover iterate, so every retry fails down to a step of
+   1e-20 s. The built-in models predict from their own history and do not
+   see it. Iterates above 3 V appeared at six clock edges in the first
+   6.5 us of the frozen case, so whether an edge ends in NaN is chance,
+   which is why every change of options only moved the failure. The node
+   that ngspice names in its message is stale, because its convergence test
+   returns on a NaN without setting it, so VSG and CLK were never the
+   cause. A rebuilt r3_cmc model with checks on its outputs saw NaN only in
+   its inputs, so rppd is cleared, and turning off PSP's induced gate noise
+   changed nothing.
 
 Attempts
    A PSP compiled by the project cannot stand in, because ngspice keeps the
    first OSDI library registered under a model name and signoff loads the
    kit's first. The repair belongs in ngspice (restore the accepted solution
    before a retry). Gear in the wake deck stopped tt at 17.75 us with EN at
-   2.13 us. The trapezoidal method stopped ff_1v32_85c with EN at 2.13 us.
+   2.13 us, and the trapezoidal method stopped ff_1v32_85c. Extra
+   capacitance on the flip-flop nets made the excursions more frequent. CLK
+   and EN fed as PWL with the same 1 ns edges and a point every 0.1 ns
+   finished the frozen case and wake samples 2 and 3 at tt, but in a run of
+   all eight samples sample 6 then stopped at 19.0 us, where the
+   divergence began in a flip-flop's nodes at the step after a ramp's end
+   (1.7e5 V) and reached 1.4e7 V on CLK. The edges lower the odds and do
+   not end them.
 
 Fix
-   None at the cause. The case stays in tests/cases as a strict expected
-   failure of ``make test``. The sign-off decks keep the option set of
-   entry 10, and EN rises at 2.35 us, 100 ns after a CLK falling edge. At
-   that instant ``make perturb`` finished the wake deck at the three corners
-   and the function deck at tt and ss_1v08_m20c (2.25 us did too, but it is
-   a CLK edge, and the function deck at ff_1v32_85c was not run). This is a
-   choice by trial, as in entry 10, so a change to the macro can bring the
-   failure back, and each stop is listed in doc/perturbation.rst. In the CI
-   run of commit 7f1ac10 every nominal run finished, and 2 of the 8 wake
-   mismatch samples at tt still stopped (at 7.25 and 21.25 us), so those
-   two rows stand in signoff/pending with a ``tool:`` reason.
+   FIX_PENDING
 
 17. No OTA slip moves the model's THD past its row
 ==================================================

@@ -14,9 +14,10 @@ STOP = 34e-6
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="ngspice retries a rejected step with OSDI devices at the diverged Newton "
-                          "iterate, which holds NaN once the kit's PSP model has returned NaN; "
-                          "a simulator fault that the project cannot mend")
+                   reason="the sequencer's flip-flops switching at a CLK edge drive the Newton iterates "
+                          "of their latch nodes to thousands of volts, where the kit's PSP model returns "
+                          "NaN, and ngspice retries the rejected step from that iterate, so every retry "
+                          "fails; a simulator fault that the project cannot mend")
 def test_frozen_wake_deck_reaches_its_end(tmp_path):
     for name in ("wake_ss.sp", "cells.spice", ".spiceinit"):
         shutil.copy(CASE / name, tmp_path / name)

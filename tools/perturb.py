@@ -19,14 +19,14 @@ CONFIG = "perturb/perturb.toml"
 TABLE = ROOT / "doc" / "perturbation.rst"
 CORNERS = ["tt", "ss_1v08_m20c", "ff_1v32_85c"]
 
-# CLK rises at 2.0 us and falls at 2.25 us, so these span one period and
-# land on both edges.
-ENABLE_US = [2.0, 2.1, 2.25, 2.35, 2.45]
+# CLK rises at 2.0 us and falls at 2.25 us, so these span one period, land
+# on both edges and include the nominal instant of 2.375 us.
+ENABLE_US = [2.0, 2.1, 2.25, 2.375, 2.45]
 
-# The drop runs raise EN first at 2.13 us, as when they were recorded. HOLD
-# lasts from 3.5 to 7.5 us and SETTLE from 7.5 to 21.5 us, so each drop lies
-# inside its state.
-DROP_US = {"HOLD": 5.13, "SETTLE": 12.13}
+# The drop runs raise EN first at the nominal instant. HOLD lasts from 3.5 to
+# 7.5 us and SETTLE from 7.5 to 21.5 us, so each drop lies inside its state.
+FIRST_US = 2.375
+DROP_US = {"HOLD": 5.375, "SETTLE": 12.375}
 LOW_US = 0.5
 STOP_US = 45
 
@@ -56,7 +56,7 @@ def plan(corners):
         for bench in ("function", "wake"):
             runs += [Run(bench, corner, f"rises at {instant:g} us", {"ten": f"{instant:g}u"}) for instant in ENABLE_US]
         runs += [Run("wake_again", corner, f"low {instant:g} to {instant + LOW_US:g} us ({state})",
-                     {"ten": "2.13u", "tdrop": f"{instant:g}u", "tlow": f"{LOW_US:g}u", "tstop": f"{STOP_US:g}u"})
+                     {"ten": f"{FIRST_US:g}u", "tdrop": f"{instant:g}u", "tlow": f"{LOW_US:g}u", "tstop": f"{STOP_US:g}u"})
                  for state, instant in DROP_US.items()]
     # the shorter wake runs first, then the function runs
     order = {"wake": 0, "wake_again": 1, "function": 2}

@@ -52,7 +52,10 @@ turns off the second stage alone. The reset driver is a latch that holds the
 reset after RST falls until the late phase 1 (P1D) rises, when each
 virtual-ground node sees only its integrating capacitor, so the restarting
 second stage leaves no charge behind. In power-down the reset switches are
-open, so neither reference has a path to VSS.
+open, so no reference has a conducting path to VSS, and what the references
+still supply is the leakage of the open switches (about 14 nA from VSG
+through the open reset gates at ff_1v32_85c). The row pd_references measures
+that current, drawn from VSG and VVG together with EN low.
 
 The constant-gm bias runs its beta multiplier in weak inversion (K = 8), so
 its current follows kT/q over R. A diode stacked on the unit NMOS gives every
