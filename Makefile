@@ -12,11 +12,11 @@ corner_ss := ss_1v08_m20c
 corner_ff := ff_1v32_85c
 CORNER_NAME := $(or $(corner_$(CORNER)),$(CORNER))
 
-.PHONY: all setup build size sequencer sequencer-update bench layout sim test signoff crossings perturb clean datasheet flow sequencer-bench model thd-check
+.PHONY: all setup build size sequencer sequencer-update cosim bench layout sim test signoff crossings perturb clean datasheet flow sequencer-bench model thd-check
 
 all: build
 
-build: setup sequencer bench layout
+build: setup sequencer cosim bench layout
 
 # ============================================================================
 # Python packages
@@ -55,6 +55,29 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.v tools/spice_from_ne
 
 sequencer-update: build/sequencer/sequencer.spice
 	cp $< cells/sequencer.spice
+
+# ============================================================================
+# Sequencer logic for d_cosim
+# ============================================================================
+
+# The whole-macro decks run the synthesised netlist in Icarus inside ngspice
+# (benches/sequencer_cosim.spice). The wrapper comes first, so its timescale
+# holds for the netlist too. iverilog's notes on the cells' specify blocks go
+# to the log.
+
+CELL_VERILOG  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+COSIM_IMAGE   ?= build/cosim/sequencer
+COSIM_NETLIST ?= build/sequencer/sequencer.v
+COSIM_SOURCES := benches/sequencer_cosim.v $(COSIM_NETLIST) \
+                 $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v
+
+cosim: $(COSIM_IMAGE)
+
+$(COSIM_IMAGE): $(COSIM_SOURCES)
+	mkdir -p $(dir $@)
+	rm -f $@
+	iverilog -g2012 -s sequencer_cosim -o $@ $(COSIM_SOURCES) > $@.log 2>&1 \
+	  || { tail -20 $@.log; rm -f $@; exit 1; }
 
 # ============================================================================
 # Bench netlists

@@ -7,7 +7,7 @@ function: whole macro from EN, then one period of a 0.4 Vpp 20 kHz tone
 
 .include ../cells/birch_lowpass.spice
 .include ../cells/biquad.spice
-.include ../cells/sequencer.spice
+.include sequencer_cosim.spice
 .include references.spice
 .include top_sources.spice
 

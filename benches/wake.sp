@@ -5,7 +5,7 @@ wake: enable to settled output with a 0.1 V DC input, whole macro
 
 .include ../cells/birch_lowpass.spice
 .include ../cells/biquad.spice
-.include ../cells/sequencer.spice
+.include sequencer_cosim.spice
 .include references.spice
 .include top_sources.spice
 
