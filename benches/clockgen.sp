@@ -59,8 +59,7 @@ cvg    vvg   0 10p
 * Clocked run
 * ============================================================================
 vddrun vdda  run 0
-vclk   clks  0 pulse(0 {vdd} 50n 1n 1n 249n 500n)
-rclk   clks  clk 1k
+xclock clk   0 bench_clock level={vdd} period=500n delay=50n
 von    ons   0 pwl(0 0 100n 0 101n {vdd})
 ron    ons   on 1k
 xdut   clk on p1 p2 p1d p2d p1db p2db run 0 clockgen

@@ -5,11 +5,11 @@ offset: output offset of the awake core, IN at VSG, 15 us after reset
 
 .include ../cells/biquad.spice
 .include references.spice
+.include edges.spice
 
 .param fclk = 2e6
 
-vclk  clk_s 0 pulse(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
-rclk  clk_s clk 1k
+xclock clk   0 bench_clock level={vdd} period={1/fclk} delay=0
 von   on_s  0 pwl(0 0 0.2u 0 0.201u {vdd})
 ron   on_s  on 1k
 vrst  rst_s 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)

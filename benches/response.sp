@@ -5,6 +5,7 @@ response: awake core, 50 mV step, sampled at the end of phase 2
 
 .include ../cells/biquad.spice
 .include references.spice
+.include edges.spice
 
 .param fclk  = 2e6
 .param tstep = 14.1u
@@ -14,8 +15,7 @@ response: awake core, 50 mV step, sampled at the end of phase 2
 * Stimulus
 * ============================================================================
 
-vclk  clk_s 0 pulse(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
-rclk  clk_s clk 1k
+xclock clk   0 bench_clock level={vdd} period={1/fclk} delay=0
 von   on_s  0 pwl(0 0 0.2u 0 0.201u {vdd})
 ron   on_s  on 1k
 vrst  rst_s 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
