@@ -1,15 +1,15 @@
 * ----------------------------------------------------------------------------
 * top_sources.spice   bench clock, enable and digital supply of the macro
 * ----------------------------------------------------------------------------
-* EN rises at 2.35 us, 100 ns after a CLK falling edge, through 1 kohm with a
-* 1 ns edge.
+* EN rises at 2.375 us, midway between the CLK falling edge at 2.25 us and
+* the next rising edge at 2.5 us, 125 ns from each.
 * A second EN pulse (low at tdrop for tlow, then high again) is placed at 1 s,
 * after the end of every run, unless a perturbation run sets tdrop.
 
 .include edges.spice
 
 .param fclk  = 2e6
-.param ten   = 2.35u
+.param ten   = 2.375u
 .param tdrop = 1
 .param tlow  = 0.5u
 
