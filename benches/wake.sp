@@ -14,12 +14,6 @@ rin   in_s in 1k
 
 xdut  in out vsg vvg clk en ready vdda vddd 0 birch_lowpass
 
-* The trapezoidal method replaces the configuration's Gear method here. Both
-* stop some runs on a NaN that ngspice keeps across retries of a rejected
-* step (doc/failures.rst, entry 16). With EN at 2.35 us the trapezoidal
-* method finished the three corners and 6 of the 8 mismatch samples at tt.
-.option method=trap
-
 * tstop is longer in perturbation runs that raise EN a second time.
 .param tstop = 34u
 
