@@ -18,6 +18,9 @@ rin   in_s in 1k
 
 xdut  in out vsg vvg clk en ready vdda vddd 0 birch_lowpass
 
+* vectors of the measures and function.dat
+.save v(out) v(vsg) v(in_s) v(xdut.p2) v(ready) v(vddd) v(vdda) i(vdda) i(vddd)
+
 .tran 10n 76u
 
 .control
@@ -33,6 +36,7 @@ meas tran analog_w avg analog_power from=25u to=75u
 let power_uw = power_w * 1e6
 let analog_uw = analog_w * 1e6
 print power_uw analog_uw
+rusage time tranpoints
 .endc
 
 .end

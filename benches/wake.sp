@@ -17,6 +17,10 @@ xdut  in out vsg vvg clk en ready vdda vddd 0 birch_lowpass
 * tstop is longer in perturbation runs that raise EN a second time.
 .param tstop = 34u
 
+* vectors of wake.dat
+.save v(out) v(vsg) v(in_s) v(xdut.p2) v(en) v(ready) v(vddd) v(xdut.rst) v(xdut.xbq.v1)
++ v(xdut.xbq.vg1) v(xdut.xbq.vg2) v(vvg)
+
 .tran 10n {tstop}
 
 .control
@@ -29,6 +33,7 @@ let v1 = v(xdut.xbq.v1)
 let vg1 = v(xdut.xbq.vg1)
 let vg2 = v(xdut.xbq.vg2)
 wrdata wake.dat v(out) v(vsg) v(in_s) p2 v(en) v(ready) v(vddd) rst v1 vg1 vg2 v(vvg)
+rusage time tranpoints
 .endc
 
 .end
