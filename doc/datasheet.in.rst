@@ -117,7 +117,10 @@ sequencer holds ON low, so the bias, the OTAs and the clock generator are
 off and the reset switches are open. Neither reference then has a path to
 VSS. While VDDD is at 0 V, pull-downs on VDDA hold ON and RST low, so the
 analog blocks stay off without the digital supply. CLK may run or stop in
-power-down. The power-down rows hold at either clock level.
+power-down. The power-down rows hold at either clock level. The active
+power comes from the function bench, in which the sequencer's logic runs in
+Icarus and only the cells at its pins are transistors, so it leaves out the
+flip-flops' own VDDD power, about 0.4 uW at tt.
 
 {{power_table}}
 

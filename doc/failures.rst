@@ -480,3 +480,41 @@ Fix
    and signoff counts its miss as no failure, so it is not in
    signoff/pending. signoff prints it as missed in every run, and the
    datasheet lists it under its open items.
+
+19. Whole-macro runs still stopped with the option set of entry 16
+==================================================================
+
+What failed
+   In the CI run of commit 7f1ac10, 2 of the 8 wake mismatch samples at tt
+   stopped on the NaN of entry 16. With CLK and EN fed as PWL sources with
+   a point every 0.1 ns inside each 1 ns edge, those two finished, but
+   sample 6 stopped at 19.0 us instead.
+
+Cause
+   Entry 16. Every divergence seen began in the sequencer's flip-flop
+   nodes, at the step after a clock ramp's end, while the flip-flops were
+   still switching. The core benches, which run the clock generator from
+   bench sources without the sequencer, never stopped.
+
+Fix
+   The function and wake decks include benches/sequencer_cosim.spice in
+   place of cells/sequencer.spice. It runs the synthesised netlist in
+   Icarus through d_cosim, receives CLK and EN with the kit's
+   sg13g2_buf_1 and drives ON, RST and READY through sg13g2_buf_1, so the
+   analog blocks still see transistor drivers. The benches that clock the
+   core take CLK and EN from benches/edges.spice, EN rises at 2.375 us,
+   midway between CLK edges, and the wake deck uses Gear like every other
+   deck. At tt the
+   function deck gave -0.00264 dB at 20 kHz and 36.85 uW (the flip-flops'
+   own VDDD power, about 0.4 uW, is no longer counted) in 499 s of CPU time,
+   against about 1050 s with the transistor-level sequencer. The wake deck
+   gave 15.63 us and a READY margin of 3.49 to 3.50 us at tt, ss_1v08_m20c
+   and ff_1v32_85c (EN lies 25 ns later in its clock period than at
+   2.35 us, so the wake-up counted from it is 25 ns shorter). All 8
+   mismatch samples at tt finished, with wake-ups of 15.63 to 16.13 us and
+   READY margins of 3.00 to 3.50 us. These are other draws than in earlier
+   runs (VOS1 from -2.17 to 4.16 mV), most likely because the netlist lost
+   the sequencer's 428 transistors ahead of the analog blocks, and the two
+   samples with the largest VOS1 (3.50 and 4.16 mV) settle one sample
+   later. The transistor-level sequencer keeps its own bench,
+   sequencer_gates.

@@ -100,7 +100,7 @@ netlist, which Yosys synthesises from SystemVerilog and
 | Transmission gate, NMOS switch | cells/tgate.spice, cells/nswitch.spice |
 | Biquad | cells/biquad.spice |
 | Top level | cells/birch_lowpass.spice |
-| Sequencer | rtl/sequencer.sv, cells/sequencer.spice (generated) |
+| Sequencer | rtl/sequencer.sv, cells/sequencer.spice (generated), benches/sequencer_cosim.spice (logic in Icarus, for the whole-macro benches) |
 | Behavioural model | birch/model.py (Python), birch/model_bench.py (its sign-off bench) |
 
 ## 4. Results
@@ -241,14 +241,17 @@ failure that it prints is listed in `signoff/pending`, with the fault aimed
 at the THD row that was not found, and the rows that the tools cannot
 serve.
 
-The whole-macro benches (function and wake) can stop at a CLK edge on a NaN
-that ngspice keeps across the retries of a rejected step, after the kit's
-PSP model was evaluated at a diverged Newton iterate. The project cannot
-mend this simulator fault. EN rises at 2.35 us in these decks, at which
-`make perturb` finished the wake deck at the three corners and the function
-deck at tt and ss_1v08_m20c, and `doc/perturbation.rst` lists the runs that
-stopped. `doc/failures.rst`
-(entries 10 and 16) gives the details.
+The whole-macro benches (function and wake) stopped now and then at a CLK
+edge on a NaN that ngspice keeps across the retries of a rejected step,
+after the kit's PSP model was evaluated at a diverged Newton iterate in the
+sequencer's flip-flops. The project cannot mend this simulator fault, so
+these benches run the sequencer's synthesised netlist in Icarus through
+ngspice's d_cosim (`benches/sequencer_cosim.spice`), with the kit's
+transistor-level buffers at its pins. The transistor-level sequencer keeps
+its own bench (sequencer_gates). The benches that clock the core feed CLK
+and EN with a point every 0.1 ns inside each 1 ns edge, and EN rises at
+2.375 us, midway between a CLK falling edge and the next rising edge.
+`doc/failures.rst` (entries 10, 16 and 19) gives the details.
 
 ## 5. Use
 
@@ -260,8 +263,9 @@ make test               # unit tests, then the LU.b and wide-metal measurement o
 ```
 
 Both first install the Python packages of `requirements.txt` (`make
-setup`), synthesise the sequencer, write the bench netlists and draw the OTA
-(`make build`, which runs `make layout`). The other targets are below.
+setup`), synthesise the sequencer and compile it for d_cosim (`make
+cosim`), write the bench netlists and draw the OTA (`make build`, which
+runs `make layout`). The other targets are below.
 
 | Target | What it does |
 |--------|--------------|
