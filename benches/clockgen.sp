@@ -3,6 +3,8 @@ clockgen: non-overlap, late-phase delay, power and power-down of the clock gener
 * clockgen.sp   clock generator testbench
 * ----------------------------------------------------------------------------
 
+.include edges.spice
+
 * ============================================================================
 * Switch gates of one biquad
 * ============================================================================
