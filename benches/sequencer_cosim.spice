@@ -6,6 +6,9 @@
 * long run, set off the simulator NaN of doc/failures.rst (entry 16). The
 * synthesised netlist runs in Icarus through d_cosim, and only the cells at
 * the pins are transistors. make cosim compiles the image.
+* Note that ngspice lowers trtol to 1 for the whole deck once it holds an
+* XSPICE device (its log says so), a tighter time-step control than the
+* core benches have.
 
 .subckt sequencer clk en on rst ready vddd vss
 
