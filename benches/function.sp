@@ -7,7 +7,7 @@ function: whole macro from EN, then one period of a 0.4 Vpp 20 kHz tone
 
 .include ../cells/birch_lowpass.spice
 .include ../cells/biquad.spice
-.include ../cells/sequencer.spice
+.include sequencer_cosim.spice
 .include references.spice
 .include top_sources.spice
 
@@ -17,6 +17,9 @@ vin   in_s 0 sin({vdd/2} 0.2 {tone} 0 0)
 rin   in_s in 1k
 
 xdut  in out vsg vvg clk en ready vdda vddd 0 birch_lowpass
+
+* vectors of the measures and function.dat
+.save v(out) v(vsg) v(in_s) v(xdut.p2) v(ready) v(vddd) v(vdda) i(vdda) i(vddd)
 
 .tran 10n 76u
 
@@ -33,6 +36,7 @@ meas tran analog_w avg analog_power from=25u to=75u
 let power_uw = power_w * 1e6
 let analog_uw = analog_w * 1e6
 print power_uw analog_uw
+rusage time tranpoints
 .endc
 
 .end

@@ -5,7 +5,7 @@ wake: enable to settled output with a 0.1 V DC input, whole macro
 
 .include ../cells/birch_lowpass.spice
 .include ../cells/biquad.spice
-.include ../cells/sequencer.spice
+.include sequencer_cosim.spice
 .include references.spice
 .include top_sources.spice
 
@@ -14,14 +14,12 @@ rin   in_s in 1k
 
 xdut  in out vsg vvg clk en ready vdda vddd 0 birch_lowpass
 
-* The trapezoidal method replaces the configuration's Gear method here. Both
-* stop some runs on a NaN that ngspice keeps across retries of a rejected
-* step (doc/failures.rst, entry 16). With EN at 2.35 us the trapezoidal
-* method finished the three corners and 6 of the 8 mismatch samples at tt.
-.option method=trap
-
 * tstop is longer in perturbation runs that raise EN a second time.
 .param tstop = 34u
+
+* vectors of wake.dat
+.save v(out) v(vsg) v(in_s) v(xdut.p2) v(en) v(ready) v(vddd) v(xdut.rst) v(xdut.xbq.v1)
++ v(xdut.xbq.vg1) v(xdut.xbq.vg2) v(vvg)
 
 .tran 10n {tstop}
 
@@ -35,6 +33,7 @@ let v1 = v(xdut.xbq.v1)
 let vg1 = v(xdut.xbq.vg1)
 let vg2 = v(xdut.xbq.vg2)
 wrdata wake.dat v(out) v(vsg) v(in_s) p2 v(en) v(ready) v(vddd) rst v1 vg1 vg2 v(vvg)
+rusage time tranpoints
 .endc
 
 .end

@@ -122,7 +122,11 @@ or stop in power-down. The sequencer gates its own clock while EN is low and
 after READY, so in power-down no flip-flop toggles. The power-down rows
 pd_current and pd_current_no_vddd hold CLK at either level, and
 pd_current_clocked runs CLK at 2 MHz and adds the VDDD current of the
-sequencer's standard cells.
+sequencer's standard cells. The active
+power comes from the function bench, in which the sequencer's logic runs in
+Icarus and only the cells at its pins are transistors, so it leaves out the
+VDDD power of the logic behind its gated clock, which the sequencer cell
+bench gives below.
 
 {{power_table}}
 
