@@ -8,7 +8,10 @@ powerdown: supply and reference currents with EN low and CLK held
 * sequencer gives in OFF, show where the current goes. Currents are averaged
 * over the last microsecond of a transient that starts from all nodes at 0 V
 * (uic), as at power-up with EN low. The operating point of three macros with
-* their switch networks floating did not converge.
+* their switch networks floating did not converge. VDDD and the held CLK
+* level ramp up over 100 ns, as at power-up, because a step of VDDD onto
+* cells whose every node starts at 0 V stopped the run at its first time
+* point (ff_1v32_85c, CLK high).
 
 .include ../cells/birch_lowpass.spice
 .include ../cells/biquad.spice
@@ -21,8 +24,8 @@ powerdown: supply and reference currents with EN low and CLK held
 * Macro, VDDD up
 * ============================================================================
 
-vddd  vddd  0 {vdd}
-vclk  clk_s 0 {clock_level * vdd}
+vddd  vddd  0 pwl(0 0 100n {vdd})
+vclk  clk_s 0 pwl(0 0 100n {clock_level * vdd})
 rclk  clk_s clk 1k
 ven   en    0 0
 vin   in_s  0 {vdd/2}

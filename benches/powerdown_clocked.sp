@@ -4,7 +4,8 @@ powerdown_clocked: supply current with EN low and CLK running at 2 MHz
 * ----------------------------------------------------------------------------
 * The run starts from every node at 0 V (uic), as at power-up with EN low,
 * and the currents are averaged over the last four clock periods, whole
-* periods so that the clock pins' charge and discharge cancel.
+* periods so that the clock pins' charge and discharge cancel. VDDD ramps up
+* over 100 ns, as at power-up, and CLK starts once it is up.
 
 .include ../cells/birch_lowpass.spice
 .include ../cells/biquad.spice
@@ -14,8 +15,8 @@ powerdown_clocked: supply current with EN low and CLK running at 2 MHz
 
 .param fclk = 2e6
 
-vddd  vddd  0 {vdd}
-xclk  clk   0 bench_clock level={vdd} period={1/fclk}
+vddd  vddd  0 pwl(0 0 100n {vdd})
+xclk  clk   0 bench_clock level={vdd} period={1/fclk} delay=200n
 ven   en    0 0
 vin   in_s  0 {vdd/2}
 rin   in_s  in 1k
