@@ -397,7 +397,13 @@ Attempts
    not end them.
 
 Fix
-   FIX_PENDING
+   None at the cause, which belongs in ngspice. The frozen case stays in
+   tests/cases as a strict expected failure of ``make test``. No sign-off
+   run rests on transistor-level flip-flops switching for tens of
+   microseconds any more: the sequencer gates its own clock whenever it has
+   nothing to count, and the whole-macro decks run its logic in d_cosim
+   (entry 19). The transistor-level sequencer runs only in short benches of
+   its own.
 
 17. No OTA slip moves the model's THD past its row
 ==================================================

@@ -335,3 +335,55 @@ def test_model_response_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_model_response(path, "response.csv")
+
+
+# ============================================================================
+# Sequencer cell power
+# ============================================================================
+
+def gate_run(spec, corner, offset, counting, ready, off):
+    folder = spec / "sequencer_gates" / f"{corner}_en_offset_{offset}"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"gates_ok = 1\npower_uw = {counting}\nready_power_nw = {ready}\n"
+                                     f"off_power_nw = {off}\n")
+
+
+def test_logic_power_read_at_its_corner(tmp_path):
+    gate_run(tmp_path, "tt", "0", 0.835, 46.97, 46.21)
+    gate_run(tmp_path, "ff_1v32_85c", "0", 1.659, 512.1, 475.7)
+    found = datasheet.logic_power(tmp_path, "tt")
+    assert found == {"power_uw": 0.835, "ready_power_nw": 46.97, "off_power_nw": 46.21}
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 20.0), (20.0, 10.0)])
+def test_logic_power_takes_the_highest_instant_in_either_order(tmp_path, first, second):
+    gate_run(tmp_path, "tt", "-0.1n", 1.0, first, second)
+    gate_run(tmp_path, "tt", "125n", 2.0, second, first)
+    assert datasheet.logic_power(tmp_path, "tt") == {"power_uw": 2.0, "ready_power_nw": 20.0,
+                                                     "off_power_nw": 20.0}
+
+
+def test_logic_power_without_a_run_fails(tmp_path):
+    gate_run(tmp_path, "tt", "0", 0.835, 46.97, 46.21)
+    with pytest.raises(datasheet.DatasheetError, match="no sequencer_gates run at ss_1v08_m20c"):
+        datasheet.logic_power(tmp_path, "ss_1v08_m20c")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("power_uw = 0.8\nready_power_nw = 47\n", "no off_power_nw"),
+    ("power_uw = 0.8\nready_power_nw = 47\noff_power_nw = x\n", "not a number"),
+    ("power_uw = 0.8\nready_power_nw = 47\noff_power_nw = 46\noff_power_nw = 46\n", "printed twice"),
+    ("power_uw = 0.8\nready_power_nw: 47\noff_power_nw = 46\n", "not understood"),
+])
+def test_logic_power_garbled_fails(tmp_path, text, message):
+    folder = tmp_path / "sequencer_gates" / "tt_en_offset_0"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.logic_power(tmp_path, "tt")
+
+
+def test_logic_power_missing_log_fails(tmp_path):
+    (tmp_path / "sequencer_gates" / "tt_en_offset_0").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.logic_power(tmp_path, "tt")
