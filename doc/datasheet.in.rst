@@ -142,9 +142,13 @@ baseband controller must follow the rules below.
   state.
 * EN is asynchronous to CLK and can rise at any time. CLK must run from then
   on.
-* READY rises 38 to 39 clocks after EN, depending on where EN falls in the
-  clock period. OUT is within 1% of its final value before READY rises, and
-  samples taken earlier must be discarded.
+* READY rises 19.0 to 19.5 us (38 to 39 clock periods) after EN, depending
+  on where EN falls in the clock period. Where EN rises less than 1 ns
+  before a CLK edge, the synchroniser may take the next edge, and READY then
+  comes up to 1 ns after 19.5 us. OUT is within 1% of its final value
+  before READY rises, and samples taken earlier must be discarded.
+* The sequencer gates its own clock while EN is low and after READY, so its
+  flip-flops draw only leakage then, with CLK running or held.
 * EN low clears the sequencer at once, so READY and ON fall and the macro
   returns to power-down. A new wake-up starts from the next rise of EN.
 

@@ -57,6 +57,20 @@ still supply is the leakage of the open switches (about 14 nA from VSG
 through the open reset gates at ff_1v32_85c). The row pd_references measures
 that current, drawn from VSG and VVG together with EN low.
 
+The sequencer synchronises EN in two flip-flops, counts 8 clocks of reset
+and 28 of settling, and raises READY 19.0 to 19.5 us after EN. All nine of
+its flip-flops run behind the kit's latch-based clock gate (sg13g2_lgcp_1),
+which is open only while EN is high and READY is low, so no flip-flop
+toggles in power-down or while the filter runs. EN is asynchronous, so its
+rise can reach the gate's latch as CLK rises. At that instant every
+flip-flop but the synchroniser's first holds a D equal to its Q, so a runt
+clock or a clear released inside its recovery window changes nothing, and
+the first synchroniser stage has a whole period to resolve. Where EN rises
+less than 1 ns before a CLK edge, that edge may be missed, and READY then
+comes up to 1 ns after 19.5 us. The sequencer_gates bench missed the edge
+with EN 0.5 ns ahead of it and took it with EN 0.8 ns ahead at
+ss_1v08_m20c.
+
 The constant-gm bias runs its beta multiplier in weak inversion (K = 8), so
 its current follows kT/q over R. A diode stacked on the unit NMOS gives every
 cascode gate, so the K device and both output sinks see the diode's
