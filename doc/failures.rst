@@ -516,8 +516,9 @@ Fix
    core take CLK and EN from benches/edges.spice, EN rises at 2.375 us,
    midway between CLK edges, and the wake deck uses Gear like every other
    deck. At tt the
-   function deck gave -0.00264 dB at 20 kHz and 36.85 uW (the flip-flops'
-   own VDDD power, about 0.4 uW, is no longer counted) in 499 s of CPU time,
+   function deck gave -0.00264 dB at 20 kHz and 36.85 uW in 499 s of CPU
+   time (37.26 uW before, the difference being the VDDD power of the
+   flip-flops, which then still toggled after READY),
    against about 1050 s with the transistor-level sequencer. The wake deck
    gave 15.63 us and a READY margin of 3.49 to 3.50 us at tt, ss_1v08_m20c
    and ff_1v32_85c (EN lies 25 ns later in its clock period than at
@@ -529,3 +530,46 @@ Fix
    samples with the largest VOS1 (3.50 and 4.16 mV) settle one sample
    later. The transistor-level sequencer keeps its own bench,
    sequencer_gates.
+
+20. Sequencer clocked in power-down
+===================================
+
+What failed
+   With EN low and a 2 MHz CLK, the macro drew 0.382 uA at tt and
+   1.044 uA at ff_1v32_85c from VDDA, VDDD, VSG and VVG (powerdown_clocked
+   bench with the ungated sequencer), against the power-down limit of
+   0.5 uA. VDDD drew 379 and 996 nA of it.
+
+Cause
+   All nine flip-flops ran on the free CLK, and their clock pins switched
+   while every other flip-flop input was held by the clear.
+
+Fix
+   Every flip-flop, the EN synchroniser too, runs behind the kit's clock
+   gate sg13g2_lgcp_1, open only while EN is high and READY is low. The same
+   bench then gave 0.042, 0.026 and 0.417 uA at tt, ss_1v08_m20c and
+   ff_1v32_85c. Of the 0.417 uA, VDDD draws 368 nA, and 303 nA of that is
+   the cells' leakage with CLK held low (powerdown bench), so little is left
+   to gain by gating. The row pd_current_clocked holds the figure at every
+   corner.
+
+21. Power-down bench stopped at its first time point
+====================================================
+
+What failed
+   With the clock gate in the sequencer, the powerdown bench at
+   ff_1v32_85c with CLK held high stopped at its first time point with a
+   time step too small.
+
+Cause
+   The bench starts every node at 0 V (uic) with VDDD and CLK already at
+   their full level, so its first Newton solve has to switch every standard
+   cell from an unpowered state at once. Leaving out the macro with VDDD up
+   ended the stop, and leaving out either of the other two circuits did not.
+
+Fix
+   VDDD and the held CLK level ramp up from 0 V over 100 ns, as at power-up,
+   in the powerdown and powerdown_clocked benches. Every run of both then
+   finished at the three corners, with the same power-down figure at
+   ff_1v32_85c (0.04792 uA, CLK held high) as the run with CLK held low.
+
