@@ -43,8 +43,11 @@ module sequencer (
     // register and counter hold OFF and 0 while enable_sync is low. Neither a
     // runt edge nor a recovery violation can change them. enable_meta can go
     // metastable, and has a whole period to settle before the second stage
-    // samples it. The gate closes on READY synchronously, and EN low clears
-    // every flip-flop whatever the clock does.
+    // samples it. A slow runt edge could let enable_sync take enable_meta's
+    // new value at once, which only starts the same sequence one clock early,
+    // from OFF to its Gray neighbour HOLD. The gate closes on READY
+    // synchronously, and EN low clears every flip-flop whatever the clock
+    // does.
 
     assign clock_enable = en && (state != READY);
 

@@ -65,7 +65,9 @@ toggles in power-down or while the filter runs. EN is asynchronous, so its
 rise can reach the gate's latch as CLK rises. At that instant every
 flip-flop but the synchroniser's first holds a D equal to its Q, so a runt
 clock or a clear released inside its recovery window changes nothing, and
-the first synchroniser stage has a whole period to resolve. Where EN rises
+the first synchroniser stage has a whole period to resolve. A slow runt
+edge could at worst let both stages take EN at once, which starts the same
+sequence one clock early from OFF to HOLD. Where EN rises
 less than 1 ns before a CLK edge, that edge may be missed, and READY then
 comes up to 1 ns after 19.5 us. The sequencer_gates bench missed the edge
 with EN 0.5 ns ahead of it and took it with EN 0.8 ns ahead at
