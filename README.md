@@ -53,9 +53,10 @@ reset after RST falls until the late phase 1 (P1D) rises, when each
 virtual-ground node sees only its integrating capacitor, so the restarting
 second stage leaves no charge behind. In power-down the reset switches are
 open, so no reference has a conducting path to VSS, and what the references
-still supply is the leakage of the open switches (about 14 nA from VSG
-through the open reset gates at ff_1v32_85c). The row pd_references measures
-that current, drawn from VSG and VVG together with EN low.
+still supply is the leakage of the open switches (17 nA from VSG, mostly
+through the open reset gates, at ff_1v32_85c in the powerdown bench of the
+CI run named in section 4). The row pd_references measures that current,
+drawn from VSG and VVG together with EN low.
 
 The sequencer synchronises EN in two flip-flops, counts 8 clocks of reset
 and 28 of settling, and raises READY 19.0 to 19.5 us after EN. All nine of
@@ -128,7 +129,7 @@ Every row of the specification that is built is met at every corner, except
 the stretch row on output noise, as the table below shows. Where a row runs
 at several conditions of one corner (clock phase, integrator, clock level),
 the table gives the worst of them. All figures come from the CI run of
-commit eb5d513 on a clean clone with 8 cores, and
+commit d747614 on a clean clone with 8 cores and an empty HOME, and
 `tools/results_table.py --configuration signoff/birch_lowpass.toml` wrote
 the table from that run's `spec/values.csv`. The Source column says what
 each figure comes from. The transistor benches simulate the OTA from its
@@ -139,41 +140,47 @@ the same corner, the sequencer rows from Icarus runs of the RTL and its
 netlist, and the flow rows from the sequencer routed by the stock OpenROAD
 flow. The row offset_sigma is the standard deviation of 24 mismatch samples
 at tt, and function_typ and active_power are specified at tt alone. The row
-ready_margin and those below it are the project's own. The datasheet
+ready_margin and those below it are the project's own. sequencer_gates runs
+the sequencer's standard cells alone as transistors, and the function and
+wake rows run its logic in Icarus, as described below. The datasheet
 (`doc/datasheet.rst`) gives every row with its margin and source.
 
 | Row | Limit | tt | ss_1v08_m20c | ff_1v32_85c | Unit | Source |
 |---|---|---|---|---|---|---|
-| f3db | 92 to 108 | 99.42 | 99.44 | 99.44 | kHz | schematic, OTA extracted |
-| gain_dc | -0.5 to 0.5 | 0.002197 | 0.002353 | 0.003511 | dB | schematic, OTA extracted |
-| function_typ | -0.5 to 0.5 | -0.00264 |  |  | dB | schematic, OTA extracted |
+| f3db | 92 to 108 | 99.42 | 99.45 | 99.4 | kHz | schematic, OTA extracted |
+| gain_dc | -0.5 to 0.5 | 0.002213 | 0.002754 | 0.003489 | dB | schematic, OTA extracted |
+| function_typ | -0.5 to 0.5 | -0.002639 |  |  | dB | schematic, OTA extracted |
 | ota_gain | at least 60 | 77.61 | 82.62 | 75.33 | dB | schematic, OTA extracted |
 | ota_pm | at least 55 | 67.67 | 72.1 | 62.82 | deg | schematic, OTA extracted |
-| active_power | at most 80 | 37.26 |  |  | uW | schematic, OTA extracted |
-| pd_current | at most 0.5 | 0.002373 | 0.0004551 | 0.04799 | uA | schematic, OTA extracted |
+| active_power | at most 80 | 36.85 |  |  | uW | schematic, OTA extracted |
+| pd_current | at most 0.5 | 0.002376 | 0.0004522 | 0.04792 | uA | schematic, OTA extracted |
 | bias_startup | at most 4 | 0.212 | 1.103 | 0.2411 | us | schematic, OTA extracted |
-| wake_up | at most 20 | 15.65 | 15.66 | 15.65 | us | schematic, OTA extracted |
+| wake_up | at most 20 | 15.63 | 15.63 | 15.63 | us | schematic, OTA extracted |
 | thd | at most -50 | -91.97 | -91.75 | -95.15 | dBc | model |
-| model_agreement | at most 3 | 0.1021 | 0.1099 | 0.1314 | % | model |
+| model_agreement | at most 3 | 0.09522 | 0.1145 | 0.08392 | % | model |
 | noise | at most 200 | 390.9 | 347.7 | 447.6 | uVrms | model |
-| offset_sigma | at most 5 | 4.007 |  |  | mV | schematic, OTA extracted |
+| offset_sigma | at most 5 | 4.008 |  |  | mV | schematic, OTA extracted |
 | sequencer_failures | at most 0 | 0 |  |  |  | RTL and netlist |
 | sequencer_unknown | at most 0 | 0 |  |  |  | RTL and netlist |
-| flow_setup_slow | at least 0 | 397.8 |  |  | ns | routed layout |
-| flow_hold_slow | at least 0 | 0.3 |  |  | ns | routed layout |
-| flow_setup_fast | at least 0 | 398.5 |  |  | ns | routed layout |
-| flow_hold_fast | at least 0 | 0.126 |  |  | ns | routed layout |
+| flow_setup_slow | at least 0 | 397.5 |  |  | ns | routed layout |
+| flow_hold_slow | at least 0 | 0.295 |  |  | ns | routed layout |
+| flow_setup_fast | at least 0 | 398.4 |  |  | ns | routed layout |
+| flow_hold_fast | at least 0 | 0.125 |  |  | ns | routed layout |
 | flow_route_violations | at most 0 | 0 |  |  |  | routed layout |
 | ready_margin | at least 0 | 3.496 | 3.495 | 3.496 | us | schematic, OTA extracted |
-| pd_current_no_vddd | at most 0.5 | 0.002648 | 0.0004623 | 0.05321 | uA | schematic, OTA extracted |
+| pd_current_no_vddd | at most 0.5 | 0.002649 | 0.0004594 | 0.05321 | uA | schematic, OTA extracted |
 | bias_ripple | at most 5 | 0.009392 | 0.001661 | 0.01006 | mV | schematic, OTA extracted |
-| pd_references | at most 0.025 | 0.001344 | 0.0001317 | 0.01964 | uA | schematic, OTA extracted |
+| pd_references | at most 0.025 | 0.001346 | 0.0001317 | 0.01965 | uA | schematic, OTA extracted |
+| pd_current_clocked | at most 0.5 | 0.04205 | 0.02607 | 0.417 | uA | schematic, OTA extracted |
+| wake_up_mismatch | at most 20 | 16.13 |  |  | us | schematic, OTA extracted |
+| ready_margin_mismatch | at least 0 | 2.996 |  |  | us | schematic, OTA extracted |
 | response_start | at least 1 | 1 | 1 | 1 |  | schematic, OTA extracted |
 | offset_start | at least 1 | 1 |  |  |  | schematic, OTA extracted |
 | bias_ratio1 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, OTA extracted |
 | bias_ratio2 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, OTA extracted |
 | ota_ratio1 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, OTA extracted |
 | ota_ratio2 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, OTA extracted |
+| sequencer_gates | at least 1 | 1 | 1 | 1 |  | schematic, OTA extracted |
 
 The output noise (a stretch row, which gates nothing) is an estimate from
 .noise and kT/C. kT/C alone gives 136, 119 and 156 uVrms at tt,
@@ -190,10 +197,36 @@ ss_1v08_m20c and gave -83.7 and -75.3 dBc against the model's -92.0 and
 settling case DR7 at ss_1v08_m20c (68 ppm left on OUT after 225 ns).
 
 The sequencer's Icarus benches found no mismatch against their reference
-model and no unknown output, from 16 random and 2 all-X flip-flop starts of
-the RTL and an all-X start of its netlist. The stock flow routed the
-sequencer with no violation and with positive setup and hold slack at the
-slow and fast corners with a 5% derate.
+model, no unknown output and no gated clock edge while EN was low or after
+READY, from 16 random and 2 all-X flip-flop starts of the RTL and two all-X
+starts of its netlist, with the kit's model of the clock gate compiled in.
+The stock flow routed the sequencer with its clock gate with no violation,
+with 397.5 and 398.4 ns of setup slack and 0.295 and 0.125 ns of hold slack
+at the slow and fast corners with a 5% derate. The sequencer_gates bench
+ran the sequencer's standard cells as transistors with EN at six instants
+of the clock period (0.2 and 0.1 ns before a CLK rising edge, on it, 0.1 ns
+after it, and 125 and 250 ns after it) at each corner. Every run counted 8
+clocks of HOLD and 28 of SETTLE, turned the outputs off within one clock of
+EN low, and showed no gated clock edge while EN was low or READY high. With
+EN 0.2 or 0.1 ns ahead of an edge the synchroniser took the next edge, so
+READY came 40 edges after EN, 39 periods and a fraction of a nanosecond
+later, as section 1 describes.
+
+The power of the sequencer's standard cells on VDDD, from the same bench and
+run with CLK at 2 MHz (the highest over the six EN instants), is given
+below. The active power of 36.85 uW comes from the function bench, which
+runs the logic in Icarus, so it leaves out the cells' power after READY in
+this table. pd_current_clocked includes the power-down column, with VDDA,
+VSG and VVG (VDDD 39, 26 and 368 nA of the 42, 26 and 417 nA).
+
+| Corner | Counting (uW) | After READY, clock gated (nW) | Power-down, clock gated (nW) |
+|--------|---------------|-------------------------------|------------------------------|
+| tt | 0.835 | 47.0 | 46.2 |
+| ss_1v08_m20c | 0.636 | 27.8 | 27.4 |
+| ff_1v32_85c | 1.66 | 512 | 476 |
+
+At ff_1v32_85c most of this is the cells' leakage, since VDDD draws 303 nA
+with CLK held low in the powerdown bench of the same run.
 
 The drawn OTA alone (`signoff run signoff/ota.toml`, same CI run) has no DRC
 violation, matches its schematic in LVS (32 devices, 8 ports), covers
@@ -218,12 +251,14 @@ from the loop bench.
 | Loop crossing, integrator 2, phase 1 | 12.7 | 10.7 | 14.9 | MHz |
 | Loop crossing, integrator 2, phase 2 | 10.2 | 8.57 | 12.1 | MHz |
 
-The wake bench with 8 mismatch samples at tt finished 6 of them, each with a
-wake-up of 15.65 us and a READY margin of 3.50 us. Each OTA's own offset took
-both signs among them (vos1 from -1.83 to 1.96 mV, vos2 from -0.80 to
-3.94 mV). The other 2 samples stopped on the simulator fault described
-below, and the two mismatch rows are listed in `signoff/pending` with that
-reason.
+The wake bench with 8 mismatch samples at tt finished every sample. Six of
+them woke up in 15.63 us with a READY margin of 3.50 us. Samples 2 and 7,
+which have the largest offsets of OTA1 (3.50 and 4.16 mV), settled one
+output sample later, at 16.13 us with a margin of 3.00 us. Each OTA's own
+offset took both signs among them (vos1 from -2.17 to 4.16 mV, vos2 from
+-3.04 to 2.02 mV). signoff noted that the wake bench found its operating
+point only through ngspice's transient fallback. The macro starts there in
+power-down with ON low, and every wake figure is taken after EN rises.
 
 Of the planted faults, the quartered Cc fails ota_pm, the READY one clock
 early fails sequencer_failures, and the layout slip of the OTA's input pair
@@ -234,36 +269,49 @@ ss_1v08_m20c, but the model bench stopped at ff_1v32_85c, so signoff counts
 it as not caught, and it stands in `signoff/pending` as a listed miss
 (`doc/failures.rst`, entry 17).
 
-The CI run took 1304 s in all. `signoff run` of the macro took 1227 s, of
-which 174 s were the three faults, and that of the OTA 18 s. The run times
+The CI run took 1447 s in all. `signoff run` of the macro took 1377 s, of
+which 136 s were the three faults, and that of the OTA 14 s. The run times
 of each bench in that run are given below, each run on one thread with up
-to 8 side by side. The function deck sets the wall time.
+to 8 side by side, from the times of its run folder's files. The function
+and wake decks also print ngspice's own analysis time (581 s for the
+function deck and 309 to 314 s for the nominal wake runs). With these run
+times the spec check is bound by the total CPU time (143 CPU-minutes in the
+whole CI run), not by the function deck.
 
 | Bench | Runs | Minutes a run |
 |-------|------|---------------|
-| function | 1 | 17.5 |
-| wake | 11 | 1.1 to 7.3 |
-| offset | 24 | 1.1 to 1.5 |
-| model | 3 | 2.8 to 3.1 |
-| response | 3 | 2.7 to 2.9 |
-| sequencer_flow | 1 | 0.8 |
-| loop, bias, powerdown, sequencer | 22 | 0.3 at most |
+| function | 1 | 9.7 |
+| wake | 11 | 3.8 to 5.5 |
+| sequencer_gates | 18 | 1.5 to 2.4 |
+| offset | 24 | 1.1 to 1.7 |
+| model | 3 | 2.9 to 3.0 |
+| response | 3 | 2.6 to 2.8 |
+| powerdown, powerdown_clocked | 9 | 0.3 to 0.4 |
+| sequencer_flow | 1 | 1.0 |
+| loop, bias, sequencer | 16 | 0.2 at most |
 
-The cases of the design review that this work covers are named in
-`doc/design_review.rst` with their runs: DR3 (a random start of the
-sequencer, the Icarus reset test), DR7 (settling of both OTAs in series,
-reproduced by the model), W2 (the model fault) and W5 (the datasheet reads
-only the whole runs).
+The cases of the design review are named in `doc/design_review.rst` with
+their runs, among them R4.1 and W6 (whole-macro runs that finish by design,
+the wake mismatch samples and `make perturb`, and CI's run time), R4.2 and
+W7 (the sequencer's clock gate, its hazards and pd_current_clocked).
+`make perturb` ran the function and wake decks with EN moved across a whole
+clock period and dropped during HOLD and SETTLE at every corner, and all 36
+runs finished (`doc/perturbation.rst`).
 
 The verdict of that run is SIGNOFF OPEN for both configurations. Every
-failure that it prints is listed in `signoff/pending`, with the fault aimed
-at the THD row that was not found, and the rows that the tools cannot
-serve.
+row of the macro passed, and what it prints as open is listed in
+`signoff/pending`: the fault aimed at the THD row that was not found, the
+model fault output_source_one_unit that the model bench refuses at
+ff_1v32_85c, and the two rows of the OTA's own rule measurement that
+signoff cannot run.
 
 The whole-macro benches (function and wake) stopped now and then at a CLK
-edge on a NaN that ngspice keeps across the retries of a rejected step,
-after the kit's PSP model was evaluated at a diverged Newton iterate in the
-sequencer's flip-flops. The project cannot mend this simulator fault, so
+edge on a NaN that ngspice keeps across the retries of a rejected step. At
+a clock edge the Newton iterates of the switching flip-flops' latch nodes
+reach thousands of volts, where the kit's PSP model returns NaN, and
+ngspice retries from that iterate, so every retry fails. The node that
+ngspice names in its message is stale and is not the cause. Whether an edge
+ends in NaN is chance. The project cannot mend this simulator fault, so
 these benches run the sequencer's synthesised netlist in Icarus through
 ngspice's d_cosim (`benches/sequencer_cosim.spice`), with the kit's
 transistor-level buffers at its pins. The transistor-level sequencer keeps
