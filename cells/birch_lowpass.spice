@@ -32,7 +32,7 @@ xbq   in out vsg vvg p1 p2 p1d p2d p1db p2db rst on ib1 ib2 vdda vss biquad
 * Wire-load estimates
 * ============================================================================
 * Phase lines run the length of the capacitor arrays, about 150 um. CLK runs
-* from its pin to the clock generator and the sequencer's nine flip-flops.
+* from its pin to the clock generator and the sequencer's clock gate.
 
 cw_clk  clk  vss 20f
 cw_en   en   vss 5f
