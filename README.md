@@ -70,9 +70,10 @@ the first synchroniser stage has a whole period to resolve. A slow runt
 edge could at worst let both stages take EN at once, which starts the same
 sequence one clock early from OFF to HOLD. Where EN rises
 less than 1 ns before a CLK edge, that edge may be missed, and READY then
-comes up to 1 ns after 19.5 us. The sequencer_gates bench missed the edge
-with EN 0.5 ns ahead of it and took it with EN 0.8 ns ahead at
-ss_1v08_m20c.
+comes up to 1 ns after 19.5 us. Two `signoff sim` runs of the
+sequencer_gates bench at ss_1v08_m20c, outside CI, missed the edge with EN
+0.5 ns ahead of it (`--at en_offset=-0.5n`) and took it with EN 0.8 ns
+ahead.
 
 The constant-gm bias runs its beta multiplier in weak inversion (K = 8), so
 its current follows kT/q over R. A diode stacked on the unit NMOS gives every
