@@ -515,7 +515,7 @@ Fix
    analog blocks still see transistor drivers. The benches that clock the
    core take CLK and EN from benches/edges.spice, EN rises at 2.375 us,
    midway between CLK edges, and the wake deck uses Gear like every other
-   deck. At tt the
+   deck. In a ``signoff sim`` run at tt the
    function deck gave -0.00264 dB at 20 kHz and 36.85 uW in 499 s of CPU
    time (37.26 uW before, the difference being the VDDD power of the
    flip-flops, which then still toggled after READY),
@@ -524,11 +524,12 @@ Fix
    and ff_1v32_85c (EN lies 25 ns later in its clock period than at
    2.35 us, so the wake-up counted from it is 25 ns shorter). All 8
    mismatch samples at tt finished, with wake-ups of 15.63 to 16.13 us and
-   READY margins of 3.00 to 3.50 us. These are other draws than in earlier
-   runs (VOS1 from -2.17 to 4.16 mV), most likely because the netlist lost
-   the sequencer's 428 transistors ahead of the analog blocks, and the two
-   samples with the largest VOS1 (3.50 and 4.16 mV) settle one sample
-   later. The transistor-level sequencer keeps its own bench,
+   READY margins of 3.00 to 3.50 us, and the CI run of commit d747614 gave
+   the same figures. These are other draws than in earlier runs (VOS1 from
+   -2.17 to 4.16 mV). The netlist no longer holds the sequencer's 428
+   transistors ahead of the analog blocks, which may reorder the draws, but
+   that was not checked. The two samples with the largest VOS1 (3.50 and
+   4.16 mV) settle one output sample later. The transistor-level sequencer keeps its own bench,
    sequencer_gates.
 
 20. Sequencer clocked in power-down
@@ -536,9 +537,9 @@ Fix
 
 What failed
    With EN low and a 2 MHz CLK, the macro drew 0.382 uA at tt and
-   1.044 uA at ff_1v32_85c from VDDA, VDDD, VSG and VVG (powerdown_clocked
-   bench with the ungated sequencer), against the power-down limit of
-   0.5 uA. VDDD drew 379 and 996 nA of it.
+   1.044 uA at ff_1v32_85c from VDDA, VDDD, VSG and VVG (``signoff sim``
+   runs of the powerdown_clocked bench with the ungated sequencer), against
+   the power-down limit of 0.5 uA. VDDD drew 379 and 996 nA of it.
 
 Cause
    All nine flip-flops ran on the free CLK, and their clock pins switched
@@ -548,9 +549,10 @@ Fix
    Every flip-flop, the EN synchroniser too, runs behind the kit's clock
    gate sg13g2_lgcp_1, open only while EN is high and READY is low. The same
    bench then gave 0.042, 0.026 and 0.417 uA at tt, ss_1v08_m20c and
-   ff_1v32_85c. Of the 0.417 uA, VDDD draws 368 nA, and 303 nA of that is
-   the cells' leakage with CLK held low (powerdown bench), so little is left
-   to gain by gating. The row pd_current_clocked holds the figure at every
+   ff_1v32_85c in the CI run of commit d747614. Of the 0.417 uA, VDDD draws
+   368 nA, and 303 nA of that is the cells' leakage with CLK held low
+   (powerdown bench of the same run), so little is left to gain by
+   gating. The row pd_current_clocked holds the figure at every
    corner.
 
 21. Power-down bench stopped at its first time point
@@ -570,6 +572,7 @@ Cause
 Fix
    VDDD and the held CLK level ramp up from 0 V over 100 ns, as at power-up,
    in the powerdown and powerdown_clocked benches. Every run of both then
-   finished at the three corners, with the same power-down figure at
-   ff_1v32_85c (0.04792 uA, CLK held high) as the run with CLK held low.
+   finished at the three corners in ``signoff sim`` and in the CI run of
+   commit d747614, with the same power-down figure at ff_1v32_85c
+   (0.04792 uA, CLK held high) as the run with CLK held low.
 
