@@ -4,8 +4,9 @@ loop: integrator loop gain with the clock held, Tian probe at the OTA output
 * ----------------------------------------------------------------------------
 * The held clock leaves each virtual-ground node with capacitors and a gate
 * only, so the operating point comes through a bench-only DC path (10 Mohm
-* and a VSG - VVG source from output to virtual-ground node). The run prints
-* no loop figure unless that operating point is within 5 mV of VSG and VVG.
+* and a VSG - VVG source from output to virtual-ground node). The output and
+* virtual-ground offsets at that point are printed as figures (out_mv, vg_mv),
+* so an OTA slip that moves them fails its rows rather than voiding the run.
 
 .include ../build/bench/biquad_probed.spice
 .include references.spice
@@ -67,10 +68,11 @@ let phase_seen = 1 + (held_p2 gt held_p1)
 let phase_ok = phase_seen eq v(ph_flag)
 let release_na = 1e9 * abs(i(vrelease))
 let reset_open = release_na lt 50
-let op_ok = (abs(out_mv) lt 5) * (abs(vg_mv) lt 5) * phase_ok * reset_open
-print out_mv vg_mv phase_seen release_na reset_open op_ok
+let state_ok = phase_ok * reset_open
+print out_mv vg_mv phase_seen release_na state_ok
 
-if op_ok = 1
+* a wrong phase or a closed reset latch is the bench's own fault, not the OTA's
+if state_ok = 1
   alterparam vinj = 1
   alterparam iinj = 0
   reset

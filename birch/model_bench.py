@@ -242,9 +242,9 @@ def characterise(folder, counts, vsg):
             deck = write_deck(LOOP_DECK, folder, f"loop_{index}_{phase}.sp",
                               {"integrator": index, "phase": phase})
             text = simulate(deck)
-            if read_figures(text, ["op_ok"], deck.name)["op_ok"] != 1:
-                shown = read_figures(text, ["out_mv", "vg_mv", "phase_seen", "release_na"], deck.name)
-                raise model.ModelError(f"{deck.name}: held-clock operating point refused ("
+            shown = read_figures(text, ["state_ok", "out_mv", "vg_mv", "phase_seen", "release_na"], deck.name)
+            if shown.pop("state_ok") != 1:
+                raise model.ModelError(f"{deck.name}: held clock in the wrong phase or reset latch closed ("
                                        + ", ".join(f"{name} {value:.4g}" for name, value in shown.items()) + ")")
             figures = read_figures(text, ["unity_mhz", "pm_deg", "gain_db"], deck.name)
             if not figures["unity_mhz"] > 0:

@@ -32,7 +32,7 @@ BLOCK_LIMITS = {
     ("ota_open", "pm_half_deg"):     (55, None, "the specification's OTA phase margin, on the bench's feedback of 0.5 into 2 pF"),
     ("ota_open", "pm_unity_deg"):    (55, None, "the specification's OTA phase margin, on the bench's feedback of 1 into 1.3 pF"),
     ("ota_open", "pd_na"):           (None, 50, "power-down budget of one OTA"),
-    ("loop", "op_ok"):               (1, None, "operating point within 5 mV of VSG and VVG"),
+    ("loop", "state_ok"):            (1, None, "clock held in its phase and reset latch released"),
     ("bias", "start_off"):           (1, None, "bias off before ON rises"),
     ("clockgen", "nonoverlap_ns"):   (1, None, "phases never overlap"),
     ("clockgen", "late_ns"):         (1, None, "late phases open after early ones"),
