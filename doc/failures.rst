@@ -461,17 +461,20 @@ What failed
 
 Cause
    kT/C alone is 119 to 156 uVrms. The rest is the sampled thermal noise
-   of the OTAs, and OTA2's noise reaches OUT directly. The OTA's
-   input-referred density is about 43 nV/rtHz from 1 to 10 MHz at tt. A
-   .noise summary of OTA2 in unity feedback puts about 48% of it in the
-   input pair, 33% in the NMOS mirror (at 0.79 of the pair's gm) and up to
-   24% in the shared bias cell through pbias, with Rc and the output stage
-   taking over above 30 MHz. A .noise of OTA2 in its own phase-2 network
-   (a one-off deck at tt, not kept in the project) gave 216 uV at its input
-   against the model's 220 uV, so the figure is not an artefact of the
-   model. Note that the model bench's own .noise run leaves the OTA outputs
-   unloaded, and about two thirds of OTA2's phase-2 noise integral lies
-   above 10 MHz, where the load matters.
+   of the OTAs, and OTA2's noise reaches OUT directly. The figure is not an
+   artefact of the model: a held-clock .noise of the loaded circuit agreed
+   with the 391 uVrms estimate within about 10% (review case R4.8), and a
+   .noise of OTA2 in its own phase-2 network (a one-off deck at tt, not kept
+   in the project) gave 216 uV at its input against the model's 220 uV.
+
+   A Miller OTA sampled by its own loop leaves a noise of about
+   xi beta kT/Cc at its input, where beta is the phase's feedback factor and
+   xi the excess factor of the whole OTA, near 4.8 here (review case R4.8).
+   The input pair gives about 41% of OTA2's part, and the NMOS mirror, Rc, the output
+   source M7, the output device M6 and the bias follow. The bandwidth that
+   samples the noise is gm/Cc, so a larger gm raises the density's
+   bandwidth as much as it lowers the density, and current alone cannot
+   lower this noise. Only Cc sets it.
 
 Attempts
    Each was screened on the schematic OTA with the model bench at tt and
@@ -484,13 +487,21 @@ Attempts
    3. Tail of 6 units with Cc 0.70 pF and Rc 17.6 kohm: 330 uVrms, worst
       ota_pm 73.5 deg, 6.6 uA more supply current.
 
+   Only the attempts that raised Cc lowered the noise, as the cause above
+   predicts.
+
 Fix
-   None. Reaching 200 uVrms needs about 6.6 times less OTA noise power,
-   which OTA sizing cannot supply within the power and area of the macro,
-   so the row needs a change of architecture. A stretch row gates nothing
-   and signoff counts its miss as no failure, so it is not in
-   signoff/pending. signoff prints it as missed in every run, and the
-   datasheet lists it under its open items.
+   None. At ff_1v32_85c the OTA part is 435 uVrms and kT/C 156 uVrms. To
+   reach 200 uVrms the unit capacitor must grow about three times, which
+   brings kT/C to about 90 uVrms, and the OTA part must fall to about
+   180 uVrms, about six times less power. That needs about six times Cc
+   and, to keep the settling, six times the tail and output currents,
+   about 73 uW for the macro against the 40 uW design budget and the 80 uW
+   limit, with three times the capacitor area. The stretch row therefore
+   needs a change of architecture. A stretch row gates nothing and
+   signoff counts its miss as no failure, so it is not in signoff/pending.
+   signoff prints it as missed in every run, and the datasheet lists it
+   under its open items.
 
 19. Whole-macro runs still stopped with the option set of entry 16
 ==================================================================
