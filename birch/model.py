@@ -11,10 +11,19 @@ Phase 1 (P1): CA alone on vg1, CB alone on vg2. The feedback array samples
 OUT, which first shares its charge with the output load.
 
 Phase 2 (P2), both integrators at once:
-    vg1:  CA (e1 - V1) + CIN (e1 - IN) + CFB e1              = Q1
-    vg2:  CB (e2 - OUT) + CC (e2 - V1) + CD (e2 - OUT)       = Q2
+    vg1:  CA (e1 - V1) + CIN (e1 - VB) + CFB e1              = Q1
+    vg2:  CB (e2 - OUT) + CC (e2 - VC) + CD (e2 - VD)        = Q2
 where Q1 and Q2 hold the charge carried over from P1, and V1 is still
-settling while OTA2 integrates it.
+settling while OTA2 integrates it. VB, VC and VD are the bottom plates of
+the input, coupling and damping arrays as the top plates open. Each trails
+its source through its transmission gate:
+    VB = IN  - R_on(IN)  CIN dIN/dt
+    VC = V1  - R_on(V1)  CC  dV1/dt,     dV1/dt  = -(CIN / CA) dIN/dt
+    VD = OUT - R_on(OUT) CD  dOUT/dt,    dOUT/dt = -(CC / (CB + CD)) dV1/dt
+with R_on the gate's on-resistance at its signal voltage and the
+capacitances in farads. V1 and OUT follow a moving IN through P2 at these
+slopes, which the settled charge equations give. A step of IN between
+samples has no slope, so every plate equals its source there.
 
 Each OTA drives its output as
     dVout/dt = clip(wu (vd - G(Vout)), -SR_fall, SR_rise),   vd = -e + n
@@ -117,6 +126,36 @@ class Ota:
         return 20 * math.log10(1 / abs(slope)) if slope else math.inf
 
 
+@dataclass
+class Switch:
+    """On-resistance of a transmission gate against its signal voltage."""
+    voltage: np.ndarray
+    resistance: np.ndarray
+
+    def __post_init__(self):
+        self.voltage = np.asarray(self.voltage, dtype=float)
+        self.resistance = np.asarray(self.resistance, dtype=float)
+        if self.voltage.ndim != 1 or self.voltage.shape != self.resistance.shape or self.voltage.size < 2:
+            raise ModelError("the switch table needs matching voltage and resistance columns")
+        if not (np.all(np.isfinite(self.voltage)) and np.all(np.isfinite(self.resistance))):
+            raise ModelError("the switch table holds a value that is not finite")
+        if np.any(np.diff(self.voltage) <= 0):
+            raise ModelError("the switch table's voltages must rise")
+        if np.any(self.resistance < 0):
+            raise ModelError("the switch table holds a negative resistance")
+
+    @classmethod
+    def constant(cls, ohms, span=1.0):
+        """A switch of constant on-resistance over +/- span."""
+        return cls(voltage=np.array([-span, span]), resistance=np.array([ohms, ohms]))
+
+    def on_resistance(self, voltage):
+        if voltage < self.voltage[0] or voltage > self.voltage[-1]:
+            raise ModelError(f"switch voltage {voltage:+.4f} V against VSG leaves the on-resistance "
+                             f"table ({self.voltage[0]:+.3f} to {self.voltage[-1]:+.3f} V)")
+        return float(np.interp(voltage, self.voltage, self.resistance))
+
+
 def mismatch_draw(counts, seed, sigma_1um=MATCH_SIGMA_1UM, side_um=UNIT_SIDE_UM):
     """Relative error of each array: independent units, sigma / sqrt(units)."""
     rng = np.random.default_rng(seed)
@@ -133,7 +172,7 @@ class Biquad:
 
     def __init__(self, counts, ota1=None, ota2=None, mismatch=None, load_units=0.0,
                  unit_f=None, temperature_k=None, seed=1, ktc=False, ota_noise=False,
-                 settle_s=SETTLE_S, clock_hz=CLOCK_HZ):
+                 settle_s=SETTLE_S, clock_hz=CLOCK_HZ, switches=None):
         missing = [name for name in ARRAYS if name not in counts]
         if missing:
             raise ModelError(f"no unit count for the array {', '.join(missing)}")
@@ -142,6 +181,7 @@ class Biquad:
         self.ca, self.cb = size["integrating_1"], size["integrating_2"]
         self.cin, self.cfb = size["input"], size["feedback"]
         self.cc, self.cd = size["coupling"], size["damping"]
+        self.gated = {"input": self.cin, "coupling": self.cc, "damping": self.cd}
         self.c1 = self.ca + self.cin + self.cfb
         self.c2 = self.cb + self.cc + self.cd
         self.load = load_units
@@ -149,6 +189,14 @@ class Biquad:
         self.ota2 = ota2 or Ota()
         self.settle_s = settle_s
         self.clock_hz = clock_hz
+
+        # signal-side gates of the arrays that move in P2
+        self.switches = dict(switches or {})
+        self.unit_f = unit_f
+        if unknown := [name for name in self.switches if name not in self.gated]:
+            raise ModelError(f"no gated array {', '.join(unknown)}")
+        if self.switches and not unit_f:
+            raise ModelError("the gates' lag needs the unit capacitance")
 
         # feedback factor of each OTA in each phase
         self.beta = {(1, 1): 1.0, (1, 2): self.ca / self.c1,
@@ -222,9 +270,19 @@ class Biquad:
     # Phase 2
     # ------------------------------------------------------------------
 
-    def phase2(self, vin):
+    def plate(self, array, voltage, slope):
+        """Bottom plate of a gated array as P2 opens: V - R_on(V) C dV/dt."""
+        switch = self.switches.get(array)
+        if switch is None or slope == 0.0:
+            return voltage
+        return voltage - switch.on_resistance(voltage) * self.gated[array] * self.unit_f * slope
+
+    def phase2(self, vin, slope=0.0):
         """Both integrators take their packets; V1 feeds OTA2 as it settles."""
         n1, n2 = self.noise(self.ota1, 2), self.noise(self.ota2, 2)
+        vin = self.plate("input", vin, slope)
+        slope1 = -self.cin / self.ca * slope
+        slope2 = -self.cc / (self.cb + self.cd) * slope1
         k1, k2 = self.ktc_sigma
         noise1 = float(self.rng.normal(0.0, k1)) if k1 else 0.0
         noise2 = float(self.rng.normal(0.0, k2)) if k2 else 0.0
@@ -237,10 +295,13 @@ class Biquad:
             return (total1 + self.ca * v1 + self.cin * vin) / self.c1
 
         def error2(v1, out):
-            return (total2 + (self.cb + self.cd) * out + self.cc * v1) / self.c2
+            coupled = self.plate("coupling", v1, slope1)
+            damped = self.plate("damping", out, slope2)
+            return (total2 + self.cb * out + self.cd * damped + self.cc * coupled) / self.c2
 
         settled1 = math.isinf(self.ota1.loop_hz[2])
         settled2 = math.isinf(self.ota2.loop_hz[2])
+        self.v1_rate = 0.0
         if settled2 and not settled1:
             raise ModelError("OTA2 cannot settle fully while OTA1 settles in time")
         if settled1:
@@ -254,6 +315,7 @@ class Biquad:
                 d2 = self.rate(self.ota2, 2, -error2(v1, out) + n2, out)
                 return d1, d2
             self.v1, self.out = self.integrate(derivative, self.v1, self.out, self.steps(2))
+            self.v1_rate = derivative(self.v1, self.out)[0]
 
         # charge that CA and CB keep once the top plates open
         self.q1 = self.ca * (error1(self.v1) - self.v1)
@@ -294,13 +356,22 @@ class Biquad:
     # Clocking
     # ------------------------------------------------------------------
 
-    def run(self, inputs):
-        """OUT at the end of each P2 for IN sampled at the end of that P2."""
+    def run(self, inputs, slopes=None):
+        """OUT at the end of each P2 for IN and dIN/dt sampled at the end of that P2.
+
+        v1_rates keeps the slope of V1 at each of those instants, which is
+        the model's own settling slope, since IN is held through the phase.
+        """
+        slopes = np.zeros(len(inputs)) if slopes is None else np.asarray(slopes, dtype=float)
+        if slopes.shape != (len(inputs),):
+            raise ModelError(f"{slopes.size} input slopes for {len(inputs)} input samples")
         outputs = np.empty(len(inputs))
-        for index, vin in enumerate(inputs):
+        self.v1_rates = np.empty(len(inputs))
+        for index, (vin, slope) in enumerate(zip(inputs, slopes)):
             self.phase1()
-            self.phase2(float(vin))
+            self.phase2(float(vin), float(slope))
             outputs[index] = self.out
+            self.v1_rates[index] = self.v1_rate
         return outputs
 
 
@@ -321,10 +392,11 @@ def tone(biquad, amplitude=0.2, frequency=20e3, periods=20, warm_up=300):
     if abs(per_period - round(per_period)) > 1e-9:
         raise ModelError(f"{frequency} Hz is not a whole fraction of the clock")
     count = int(round(per_period)) * periods
-    index = np.arange(warm_up + count)
-    inputs = amplitude * np.sin(2 * np.pi * frequency / biquad.clock_hz * index)
+    angle = 2 * np.pi * frequency / biquad.clock_hz * np.arange(warm_up + count)
+    inputs = amplitude * np.sin(angle)
+    slopes = amplitude * 2 * np.pi * frequency * np.cos(angle)
     biquad.reset()
-    return biquad.run(inputs)[warm_up:], periods
+    return biquad.run(inputs, slopes)[warm_up:], periods
 
 
 def harmonics(samples, periods, highest=5):

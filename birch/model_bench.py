@@ -97,6 +97,20 @@ def gain_table(path, output_name, error_name, vsg):
     return output, error - np.interp(0.0, output, error)
 
 
+def switch_table(path, vsg):
+    """Signal against VSG and the gate's on-resistance there."""
+    signal, ohms = read_table(path, ["v(s)", "ron_ohm"], least=20)
+    signal = signal - vsg
+    if np.any(np.diff(signal) <= 0):
+        raise model.ModelError(f"{Path(path).name}: the signal does not rise along the sweep")
+    if signal[0] > -SWING - 0.05 or signal[-1] < SWING + 0.05:
+        raise model.ModelError(f"{Path(path).name}: the sweep covers {signal[0]:+.3f} to "
+                               f"{signal[-1]:+.3f} V, less than the swing and 50 mV")
+    if np.any(ohms <= 0):
+        raise model.ModelError(f"{Path(path).name}: an on-resistance is not positive")
+    return signal, ohms
+
+
 def sampled_noise(path, loop_hz):
     """RMS input noise of a closed loop with one pole at loop_hz, from .noise."""
     frequency, density = read_table(path, ["frequency", "inoise_spectrum"], least=20)
@@ -274,6 +288,12 @@ def characterise(folder, counts, vsg):
     return parameters
 
 
+def input_gate(folder, vsg):
+    """On-resistance table of the input transmission gate at this corner."""
+    simulate(write_deck(DECKS / "tgate_ron.sp", folder, "tgate_ron.sp"))
+    return switch_table(folder / "tgate_ron.dat", vsg)
+
+
 def build(parameters, counts, temperature_c, load_f, mismatch=True, noise=False, ktc=None, ota_noise=None):
     """A Biquad from the figures; a missing or garbled one is named."""
     otas = []
@@ -290,12 +310,17 @@ def build(parameters, counts, temperature_c, load_f, mismatch=True, noise=False,
             slew_fall=model.parameter(parameters, f"ota{index}_slew_fall_v_per_us") * 1e6,
             noise_v={phase: model.parameter(parameters, f"ota{index}_noise_p{phase}_uv") * 1e-6
                      for phase in (1, 2)}))
+    if "input_ron_table" not in parameters:
+        raise model.ModelError("model parameter input_ron_table is missing")
+    voltage, ohms = parameters["input_ron_table"]
+    gate = model.Switch(voltage=voltage, resistance=ohms)
     unit_f = model.parameter(parameters, "unit_ff") * 1e-15
     draw = model.mismatch_draw(counts, MISMATCH_SEED) if mismatch else None
     return model.Biquad(counts, otas[0], otas[1], mismatch=draw, load_units=load_f / unit_f,
                         unit_f=unit_f, temperature_k=temperature_c + 273.15,
                         ktc=noise if ktc is None else ktc,
-                        ota_noise=noise if ota_noise is None else ota_noise)
+                        ota_noise=noise if ota_noise is None else ota_noise,
+                        switches=dict.fromkeys(("input", "coupling", "damping"), gate))
 
 
 # ============================================================================
@@ -317,6 +342,7 @@ def main():
     transistor = start(write_deck(RESPONSE_DECK, folder, "response.sp"))
     try:
         parameters = characterise(folder, counts, vdd / 2)
+        parameters["input_ron_table"] = input_gate(folder, vdd / 2)
     except BaseException:
         transistor[0].kill()
         transistor[0].wait()
@@ -360,6 +386,16 @@ def main():
             level = 20 * math.log10(amplitude / amplitudes[0]) if amplitude > 0 else -math.inf
             csv.write(f"{order},{order * TONE_HZ:.0f},{amplitude:.6e},{level:.2f}\n")
 
+    # same tone without gate lag, and with the input gate's alone
+    partial = {}
+    for name, kept in (("static", ()), ("input_gate", ("input",))):
+        trial = build(parameters, counts, temperature_c, load_f)
+        trial.switches = {array: trial.switches[array] for array in kept}
+        trial_record, _ = model.tone(trial, amplitude=TONE_AMPLITUDE, frequency=TONE_HZ)
+        partial[name] = model.thd_dbc(model.harmonics(trial_record, periods, highest=5))
+        if name == "static":
+            v1_end_slope = float(np.max(np.abs(trial.v1_rates)))
+
     # Noise is an estimate: ngspice devices are silent in transient, so the
     # model draws kT/C charge and the OTA noise from .noise each phase.
     noise = {}
@@ -381,6 +417,11 @@ def main():
         "noise_ktc_uvrms": noise["ktc"] * 1e6,
         "noise_ota_uvrms": noise["ota"] * 1e6,
         "unit_ff": parameters["unit_ff"],
+        "input_ron_max_kohm": float(np.max(parameters["input_ron_table"][1])) / 1e3,
+        "input_ron_min_kohm": float(np.min(parameters["input_ron_table"][1])) / 1e3,
+        "thd_static_dbc": partial["static"],
+        "thd_input_gate_dbc": partial["input_gate"],
+        "v1_end_slope_v_per_s": v1_end_slope,
     }
     for order, amplitude in enumerate(amplitudes[1:], start=2):
         figures[f"hd{order}_dbc"] = 20 * math.log10(max(amplitude, 1e-30) / amplitudes[0])

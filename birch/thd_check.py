@@ -11,6 +11,7 @@ from birch import model, waveform
 
 PERIODS = 3
 PER_PERIOD = 100
+AGREEMENT_DB = 3.0
 
 
 def tone_harmonics(path):
@@ -37,9 +38,12 @@ def read_harmonics(path):
     levels = {}
     for row in rows[1:]:
         try:
-            levels[int(row[0])] = float(row[column])
+            order, level = int(row[0]), float(row[column])
         except (ValueError, IndexError):
             raise model.ModelError(f"{path}: garbled row {','.join(row)}") from None
+        if math.isnan(level) or level > 0:
+            raise model.ModelError(f"{path}: level {row[column]} of order {order} is not a level below the fundamental")
+        levels[order] = level
     if any(order not in levels for order in range(2, 6)):
         raise model.ModelError(f"{path}: harmonics 2 to 5 are not all there")
     return levels
@@ -60,16 +64,25 @@ def post():
         print(f"hd{order}_dbc = {20 * math.log10(max(amplitude, 1e-30) / amplitudes[0]):.6g}")
 
 
+def total_dbc(levels):
+    return 10 * math.log10(sum(10 ** (levels[order] / 10) for order in range(2, 6)))
+
+
 def compare(tone_root, model_root, corners):
+    """Model THD less transistor THD at each corner, in dB."""
     print(f"{'corner':<14} {'order':>5} {'transistors dBc':>16} {'model dBc':>10}")
+    differences = {}
     for corner in corners:
         tone = read_harmonics(Path(tone_root) / corner / "spec" / "thd_check" / corner / "harmonics.csv")
         modelled = read_harmonics(Path(model_root) / corner / "spec" / "model" / corner / "thd.csv")
         for order in range(2, 6):
             print(f"{corner:<14} {order:>5} {tone[order]:>16.1f} {modelled[order]:>10.1f}")
-        for name, levels in (("transistors", tone), ("model", modelled)):
-            thd = 10 * math.log10(sum(10 ** (levels[order] / 10) for order in range(2, 6)))
-            print(f"{corner:<14} {'thd':>5} {name:>16} {thd:.1f} dBc")
+        print(f"{corner:<14} {'thd':>5} {total_dbc(tone):>16.1f} {total_dbc(modelled):>10.1f}")
+        differences[corner] = total_dbc(modelled) - total_dbc(tone)
+    for corner, difference in differences.items():
+        verdict = "within" if abs(difference) <= AGREEMENT_DB else "beyond"
+        print(f"{corner}: model THD {difference:+.1f} dB against the transistors, {verdict} {AGREEMENT_DB:g} dB")
+    return differences
 
 
 def main():
@@ -80,7 +93,10 @@ def main():
     if args.compare:
         if not args.corners:
             sys.exit("thd_check: name the corners to compare")
-        compare(*args.compare, args.corners)
+        differences = compare(*args.compare, args.corners)
+        apart = [corner for corner, difference in differences.items() if abs(difference) > AGREEMENT_DB]
+        if apart:
+            sys.exit(f"thd_check: model THD more than {AGREEMENT_DB:g} dB from the transistors at {', '.join(apart)}")
     else:
         post()
 

@@ -109,6 +109,22 @@ simulations of the extracted OTA.
 
 {{response_plot}}
 
+The thd row comes from the behavioural model, which includes the lag of the
+signal-side transmission gates, whose on-resistance changes with the
+signal. A transistor run of the core with the same 0.4 Vpp 20 kHz tone
+(benches/model/tone.sp, the OTA extracted and the other blocks from their
+schematics) checks it outside the sign-off run. The table below gives both
+at tt and ss_1v08_m20c, each from its own run on this revision. The
+transistors show 4.0 dB more distortion than the model at tt and 2.5 dB
+more at ss_1v08_m20c, and both stay far below the limit.
+
+============ ============== ==================== ==================== ==============
+Corner       Model THD, dBc Model run            Transistor THD, dBc  Transistor run
+============ ============== ==================== ==================== ==============
+tt           -86.8          make model CORNER=tt -82.9                make thd-check
+ss_1v08_m20c -77.4          make model CORNER=ss -74.9                make thd-check
+============ ============== ==================== ==================== ==============
+
 5. Power and power-down
 =======================
 
@@ -159,9 +175,20 @@ baseband controller must follow the rules below.
 
 Each clock edge disturbs OUT while the switches change over, and OUT then
 settles within its phase. OUT holds the filtered sample at the end of phase
-2, and in phase 1 it settles to a slightly different value. A sampler that needs the
-output within 1 mV must sample it after the recovery time below and before
-the next clock edge. The end-of-phase value is taken 2 ns before that edge.
+2, and in phase 1 it settles to a slightly different value. A sampler that
+needs the output within 1 mV must sample it after the recovery time below
+and before the next clock edge. The end-of-phase value is taken 2 ns before
+that edge.
+
+The disturbance grows with the distance of OUT from VSG. Above VSG it is
+mostly a fall of OUT and below VSG mostly a rise, so the dip is deepest
+near the positive peak of a signal and the overshoot near the negative one.
+The figures below come from the window bench, which runs the awake core
+from bench sources with the specified 0.4 Vpp 20 kHz tone at IN and the
+1 pF load. After the start transient, it measures every phase from the
+negative peak of OUT, through its steepest slope, to its positive peak. The
+row output_recovery holds the recovery of both phases within the settling
+time that a phase gets after non-overlap, at every corner.
 
 {{valid_window}}
 

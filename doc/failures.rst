@@ -405,19 +405,35 @@ Fix
    (entry 19). The transistor-level sequencer runs only in short benches of
    its own.
 
-17. No OTA slip moves the model's THD past its row
-==================================================
+17. No planted fault can move the model's THD past its row
+==========================================================
 
 What failed
-   A planted fault was to be a slip in the OTA that lifts the model's THD
-   above -50 dBc, so that the thd row catches it. No such slip was found.
+   A planted fault was to lift the model's THD above -50 dBc, so that the
+   thd row catches it. No slip that a designer could make does so, and the
+   model's faults are aimed at its agreement and settling rows instead.
 
 Cause
-   The model's THD comes from the OTA's static gain over the +/- 0.2 V
-   swing, which the filter loops suppress: the gain at the edge of the swing
-   must fall to about 40 dB before the THD reaches -50 dBc. The 20 kHz tone
-   moves each output by only 13 mV a clock, so slips that starve the
-   current or the bandwidth do not slew in the model either.
+   The model has two sources of distortion, and the filter holds both far
+   below the row.
+
+   The first is the OTA's static gain over the +/- 0.2 V swing. The filter
+   loops suppress it until the gain at the edge of the swing falls to about
+   40 dB, against 73 to 75 dB in the design (make model at the three
+   corners). The 20 kHz tone moves each output by only 13 mV a clock, so
+   slips that starve the current or the bandwidth do not slew in the model
+   either.
+
+   The second is the input transmission gate, whose side of the input array
+   trails IN by R_on CIN dIN/dt when phase 2 ends. An on-resistance that
+   rises by dR from VSG to one edge of the swing gives a second harmonic of
+   dR CIN A w / 2 for a tone of amplitude A and angular frequency w. With
+   CIN of five units (0.27 pF at tt) and the 0.4 Vpp 20 kHz tone, -50 dBc
+   (0.63 mV against a 0.2 V fundamental) needs dR of about 190 kohm. The
+   gate's worst on-resistance is 13.6 kohm at ss_1v08_m20c (switch_ron
+   bench, ``signoff sim``), so a slip would have to add about 14 times that
+   at one side of the swing alone. This is a hand estimate from the model's
+   equation, and no such slip was run.
 
 Attempts
    Each was run with the model bench at ss_1v08_m20c, in a copy with the
@@ -425,31 +441,60 @@ Attempts
 
    1. xcas_diode at L 50 um for 5 um (cascode gate too high): -69.2 dBc.
    2. xm7 drawn as one unit finger for eight: -93.9 dBc at ss_1v08_m20c and
-      -94.9 dBc at tt. The transistor run's -3 dB frequency fell to 89.4 kHz
-      at ss_1v08_m20c against 99.35 kHz from the model (error 11.1%).
+      -94.9 dBc at tt.
    3. Seven more slips screened on the schematic OTA (the DC sweep redone,
-      the other parameters kept): -74.1 to -94.9 dBc (doc/model.rst,
+      the other parameters kept): -74.1 to -94.9 dBc (behavioural model,
       section 6).
 
 Fix
-   None for the THD row. The second attempt is planted as the fault
-   output_source_one_unit, aimed at the model_agreement row, a figure of the
-   model. The model leaves out what the starved output stage does to the
-   transistor response: with the slip, OTA2's loop keeps only 18 deg of
-   phase margin in phase 1, which a single-pole OTA cannot reproduce. That
-   is the likely cause, and it was not traced further. In the CI run of
-   commit 65cb60c the fault moved model_agreement to 0.97% at tt and 11.1%
-   at ss_1v08_m20c, but at ff_1v32_85c the model bench's held-clock loop of
-   integrator 1 in phase 2 refused its operating point with the slip
-   (op_ok 0), and the bench stopped. A rerun of the model bench at
-   ff_1v32_85c on the patched copy, with the reason now printed, gave V1
-   5.7 mV below VSG against the bench's 5 mV window, the virtual-ground
-   node 4.6 mV below VVG and the reset latch released, so the starved
-   output stage leaves a held-clock offset just past the window. signoff counted the row as an
-   error and not as a fail, so the fault stays in as a listed miss in
-   signoff/pending. xm7 drawn as two unit
-   fingers moved model_agreement only to 1.16% at ss_1v08_m20c. The fault
-   aimed at the THD row stays in signoff/pending as fault_model_thd.
+   None for the thd row, which no fault targets. Two OTA slips are planted
+   instead, each aimed at a row that holds a figure of the model.
+
+   output_source_one_unit draws xm7 as one unit finger for eight, and is
+   aimed at model_agreement. The starved output stage leaves OTA2's loop
+   18 deg of phase margin in phase 1, which the model's single-pole OTA
+   cannot reproduce, and its -3 dB frequency falls away from the transistor
+   run. At ff_1v32_85c the slip also moves the held-clock output offset
+   just past the loop bench's 5 mV window (out_mv -5.73 and -5.77 mV in
+   phase 2, ``signoff sim`` of the loop bench on a patched copy). That
+   offset once made the model bench stop there. The loop bench now prints
+   it for the rows loop_op_out and loop_op_vg, and the model bench goes on,
+   giving model_agreement 2.37% at that corner.
+
+   quadrupled_cc draws Cc 30.4 um square in place of 15.2 um, in the
+   schematic and the layout, which makes it 1.39 pF for 0.35 pF at the
+   kit's typical 1.5 fF/um2. It is aimed at the own row model_settling,
+   which holds the model's settling error on OUT at the end of phase 2
+   (settle_p2_out_ppm) to at most 10000 ppm, the 1% settling budget of a
+   phase, at every corner. The larger capacitor still sits right of the
+   NMOS row and overlaps nothing. ``signoff run signoff/ota.toml --only
+   lvs,pex,drc`` on a patched copy found no DRC violation, matched all 32
+   devices and extracted Cc as a 30.4 um cap_cmim from n1 to nc. In the
+   fault run the slip left every held-clock output and virtual-ground
+   offset of the loop decks as in the unpatched run (to 1 uV), and lowered
+   the loop crossings 2.6 to 3.8 times. The transistor -3 dB frequency
+   moved by at most 0.66%, so model_agreement stays below 0.35% and only
+   the settling row catches the slip.
+
+   Both faults were run by ``signoff run --only spec,faults -j 3`` of a
+   scratch configuration that holds the model bench, the specification's
+   three model rows, model_settling and the two faults, on commit efe6109
+   with the new row and patch added. Both were caught. The figures of the
+   rows that each fault is aimed at are listed below, with those of the
+   unpatched run.
+
+   ======================= =============== ====== ====== ============ ===========
+   Fault                   Row             Unit   tt     ss_1v08_m20c ff_1v32_85c
+   ======================= =============== ====== ====== ============ ===========
+   none                    model_agreement %      0.095  0.115        0.084
+   output_source_one_unit  model_agreement %      0.95   11.1         2.37
+   none                    model_settling  ppm    6.5    68.4         0.43
+   quadrupled_cc           model_settling  ppm    61972  123164       25867
+   ======================= =============== ====== ====== ============ ===========
+
+   output_source_one_unit also leaves 11101 ppm on OUT at ss_1v08_m20c, so
+   the settling row fails there with it as well. xm7 drawn as two unit
+   fingers moved model_agreement only to 1.16% at ss_1v08_m20c.
 
 18. Output noise above the stretch row
 ======================================
@@ -587,3 +632,52 @@ Fix
    commit d747614, with the same power-down figure at ff_1v32_85c
    (0.04792 uA, CLK held high) as the run with CLK held low.
 
+
+22. Model THD short of the transistors at tt
+============================================
+
+What failed
+   `make thd-check` holds the model's THD within 3 dB of a transistor run
+   of the core with the same 0.4 Vpp 20 kHz tone. At tt the model gives
+   -86.8 dBc against the transistors' -82.9 dBc, 4.0 dB less distortion,
+   so the check fails there. At ss_1v08_m20c it gives -77.4 against
+   -74.9 dBc, within 3 dB. Both sides are more than 24 dB below the
+   -50 dBc limit of the thd row, which the model meets at every corner.
+
+Cause
+   Most of the transistors' distortion is the lag of the input
+   transmission gate, whose on-resistance moves with IN while the input
+   array's bottom plate tracks it through phase 2. The model now carries
+   that lag. What is left is static. With IN held through each phase 2 the
+   transistors still give -87.9 dBc at tt and -83.6 dBc at ss_1v08_m20c,
+   against -92.0 and -91.7 dBc from the model without any gate lag, and a
+   held run with the input gate four times wider moves that excess (HD2
+   1.9 dB lower, HD3 6.7 dB higher at tt). The likely source is charge that
+   the input gate makes signal-dependent as the plates open, its own
+   injection or the share of the top-plate switch's channel charge that
+   reaches vg1, which the model leaves out. The two were not separated
+   (behavioural model, section 5).
+
+Attempts
+   Each was run with `make model` and `make thd-check` at tt and
+   ss_1v08_m20c on the same revision, the transistor side unchanged
+   (-82.9 and -74.9 dBc).
+
+   1. Lag of the input gate alone, R_on(IN) CIN dIN/dt with R_on from the
+      model bench's own tgate_ron deck: -86.1 and -76.8 dBc, 3.3 dB short
+      at tt and 1.9 dB at ss_1v08_m20c.
+   2. The same lag on the coupling and damping gates as well, with the
+      slopes that IN sets on V1 and OUT (0.94 and 0.92 times those slopes
+      were read from the transistor runs): -86.8 and -77.4 dBc, 4.0 and
+      2.5 dB short. The two terms are real and kept, although they move
+      the model away from the transistors.
+   3. The static part traced with IN held through each phase 2 at tt and
+      ss_1v08_m20c, with reltol 1e-5 at tt (within 0.4 dB, so not the
+      simulator) and a four times wider input gate at tt (the excess moves,
+      so it belongs to the gate). No term for the gate's charge was added,
+      because its share at the plates' opening was not separated.
+
+Fix
+   None yet. The miss stands in signoff/pending as thd_check_agreement with
+   its best figure, 3.3 dB at tt from the first attempt, and the model
+   keeps the second, whose terms the transistor runs confirm.

@@ -23,7 +23,7 @@ def magnitude_db(samples, step, frequencies):
 
 def parameters(**changes):
     """Made-up figures of both OTAs, as the bench would collect them."""
-    figures = {"unit_ff": 53.4}
+    figures = {"unit_ff": 53.4, "input_ron_table": (np.linspace(-0.3, 0.3, 121), np.full(121, 3000.0))}
     for index in (1, 2):
         output = np.linspace(-0.4, 0.4, 81)
         figures[f"ota{index}_table"] = (output, output / 5000)
@@ -115,6 +115,127 @@ def test_output_beyond_gain_table_is_refused():
 
 
 # ============================================================================
+# Gate lag
+# ============================================================================
+
+UNIT_F = 53.4e-15
+
+
+def gated(switches, counts=COUNTS):
+    return model.Biquad(counts, unit_f=UNIT_F, switches=switches)
+
+
+def fundamental_phase(samples, periods):
+    return np.angle(np.fft.rfft(samples)[periods])
+
+
+def test_constant_on_resistance_only_delays_the_tone():
+    # VB = IN - R CIN dIN/dt is IN delayed by atan(R CIN w) / w and scaled by sqrt(1 + (R CIN w)^2)
+    ohms = 100e3
+    lagged, periods = model.tone(gated({"input": model.Switch.constant(ohms)}))
+    plain, _ = model.tone(model.Biquad(COUNTS))
+    delay = math.atan(ohms * 5 * UNIT_F * 2 * math.pi * 20e3)
+    assert fundamental_phase(lagged, periods) - fundamental_phase(plain, periods) == pytest.approx(-delay, rel=1e-6)
+    assert model.harmonics(lagged, periods)[0] / model.harmonics(plain, periods)[0] == \
+        pytest.approx(math.hypot(1, delay), rel=1e-6)
+
+
+def test_constant_on_resistance_of_every_gate_makes_no_harmonic():
+    gate = model.Switch.constant(100e3)
+    amplitudes = model.harmonics(*model.tone(gated(dict.fromkeys(("input", "coupling", "damping"), gate))))
+    assert max(amplitudes[1:]) < 1e-12 * amplitudes[0]
+
+
+def test_linear_on_resistance_gives_the_second_harmonic_of_its_equation():
+    # R = R0 + k IN: VB = A sin - R0 C A w cos - (k C A^2 w / 2) sin 2, so
+    # HD2 = k C A w |H(2f)| / (2 |H(f)| sqrt(1 + (R0 C w)^2))
+    base, slope, amplitude, frequency = 4e3, 10e3, 0.2, 20e3
+    voltage = np.linspace(-0.3, 0.3, 13)
+    gate = model.Switch(voltage=voltage, resistance=base + slope * voltage)
+    amplitudes = model.harmonics(*model.tone(gated({"input": gate}), amplitude, frequency))
+    omega, capacitance = 2 * math.pi * frequency, 5 * UNIT_F
+    gain = np.abs(arrays.response(COUNTS, [frequency, 2 * frequency], RATE))
+    expected = slope * capacitance * amplitude * omega * gain[1] / (2 * gain[0] * math.hypot(1, base * capacitance * omega))
+    assert 20 * math.log10(expected) == pytest.approx(-89.58, abs=0.01)
+    assert amplitudes[1] / amplitudes[0] == pytest.approx(expected, rel=1e-3)
+    assert amplitudes[2] < 1e-6 * amplitudes[1]
+
+
+def one_phase(switches, vin=0.1, slope=2e4):
+    biquad = gated(switches)
+    biquad.phase1()
+    biquad.phase2(vin, slope)
+    return biquad
+
+
+@pytest.mark.parametrize("array", ["input", "coupling", "damping"])
+def test_each_plate_trails_its_source(array):
+    # settled charge equations with a constant R on one gate:
+    #   input:     V1 as for IN - R CIN dIN/dt
+    #   coupling:  OUT moves by  CC R CC dV1/dt  / (CB + CD), dV1/dt = -(CIN / CA) dIN/dt
+    #   damping:   OUT moves by  CD R CD dOUT/dt / (CB + CD), dOUT/dt = -(CC / (CB + CD)) dV1/dt
+    ohms, slope = 50e3, 2e4
+    lagged = one_phase({array: model.Switch.constant(ohms)}, slope=slope)
+    plain = one_phase({}, slope=slope)
+    slope1 = -5 / 23 * slope
+    slope2 = -6 / 17 * slope1
+    if array == "input":
+        shifted = one_phase({}, vin=0.1 - ohms * 5 * UNIT_F * slope)
+        assert lagged.v1 == pytest.approx(shifted.v1, abs=1e-15)
+        assert lagged.v1 - plain.v1 == pytest.approx(5 / 23 * ohms * 5 * UNIT_F * slope, rel=1e-9)
+    else:
+        moving = slope1 if array == "coupling" else slope2
+        assert lagged.v1 == plain.v1
+        assert lagged.out - plain.out == pytest.approx(6 * ohms * 6 * UNIT_F * moving / 17, rel=1e-9)
+
+
+def test_zero_on_resistance_leaves_the_model_exactly():
+    zero = (np.linspace(-0.3, 0.3, 121), np.zeros(121))
+    figures = parameters(input_ron_table=zero)
+    figures["ota1_table"] = (np.linspace(-0.4, 0.4, 81), np.linspace(-0.4, 0.4, 81) ** 3 / 50)
+    gated_biquad = model_bench.build(figures, COUNTS, 27.0, 1e-12)
+    plain = model_bench.build(figures, COUNTS, 27.0, 1e-12)
+    plain.switches = {}
+    assert np.array_equal(model.tone(gated_biquad)[0], model.tone(plain)[0])
+    assert np.array_equal(model.step_response(gated_biquad), model.step_response(plain))
+
+
+def test_step_response_has_no_lag():
+    gate = model.Switch.constant(100e3)
+    lagged = gated(dict.fromkeys(("input", "coupling", "damping"), gate))
+    assert np.array_equal(model.step_response(lagged), model.step_response(model.Biquad(COUNTS)))
+
+
+def test_input_beyond_switch_table_is_refused():
+    gate = model.Switch(voltage=np.array([-0.1, 0.1]), resistance=np.array([3e3, 3e3]))
+    with pytest.raises(model.ModelError, match="leaves the on-resistance table"):
+        model.tone(gated({"input": gate}))
+
+
+@pytest.mark.parametrize("voltage, resistance, match", [
+    ([-0.3, 0.3], [3e3, float("nan")], "not finite"),
+    ([0.3, -0.3], [3e3, 3e3], "must rise"),
+    ([-0.3, 0.3], [3e3, -1.0], "negative"),
+    ([-0.3, 0.0, 0.3], [3e3, 3e3], "matching"),
+])
+def test_garbled_switch_table_is_refused(voltage, resistance, match):
+    with pytest.raises(model.ModelError, match=match):
+        model.Switch(voltage=np.array(voltage), resistance=np.array(resistance))
+
+
+def test_gate_lag_needs_the_unit_capacitance_and_a_known_array():
+    with pytest.raises(model.ModelError, match="unit capacitance"):
+        model.Biquad(COUNTS, switches={"input": model.Switch.constant(1e3)})
+    with pytest.raises(model.ModelError, match="no gated array feedback"):
+        gated({"feedback": model.Switch.constant(1e3)})
+
+
+def test_every_input_needs_a_slope():
+    with pytest.raises(model.ModelError, match="3 input slopes for 4 input samples"):
+        model.Biquad(COUNTS).run(np.zeros(4), np.zeros(3))
+
+
+# ============================================================================
 # Tone and noise measures
 # ============================================================================
 
@@ -169,7 +290,7 @@ def test_made_up_parameters_build_a_model():
 
 
 @pytest.mark.parametrize("name", ["ota1_loop_p2_mhz", "ota2_slew_fall_v_per_us", "unit_ff",
-                                  "ota2_noise_p1_uv", "ota1_table"])
+                                  "ota2_noise_p1_uv", "ota1_table", "input_ron_table"])
 def test_missing_parameter_is_named(name):
     figures = parameters()
     del figures[name]
@@ -207,6 +328,37 @@ def test_gain_table_must_cover_the_swing(tmp_path):
     (tmp_path / "short.dat").write_text("\n".join(lines[:26]) + "\n")
     with pytest.raises(model.ModelError, match="less than the swing"):
         model_bench.gain_table(tmp_path / "short.dat", "v(out1)", "error1_uv", 0.6)
+
+
+def test_switch_table_of_tt_sweep():
+    signal, ohms = model_bench.switch_table(CASES / "tgate_ron.dat", 0.6)
+    gate = model.Switch(voltage=signal, resistance=ohms)
+    assert signal[0] == pytest.approx(-0.3) and signal[-1] == pytest.approx(0.3)
+    assert gate.on_resistance(0.0) == pytest.approx(3563, rel=1e-3)
+    assert ohms.max() == pytest.approx(5522, rel=1e-3)
+    assert signal[np.argmax(ohms)] == pytest.approx(0.21, abs=0.01)
+    assert ohms.min() == pytest.approx(1672, rel=1e-3)
+
+
+@pytest.mark.parametrize("keep, match", [
+    (lambda lines: lines[:15], "rows, expected at least 20"),
+    (lambda lines: lines[:1] + lines[40:], "less than the swing"),
+    (lambda lines: lines[:1] + lines[1:][::-1], "does not rise"),
+    (lambda lines: lines[:60] + [lines[60].replace("e+03", "x+03")] + lines[61:], "not a number"),
+    (lambda lines: lines[:60] + [" ".join(lines[60].split()[:2])] + lines[61:], "2 columns, expected 3"),
+    (lambda lines: [lines[0].replace("ron_ohm", "ron")] + lines[1:], "no column ron_ohm"),
+    (lambda lines: lines[:60] + [lines[60].rsplit(None, 1)[0] + " -1.0"] + lines[61:], "not positive"),
+])
+def test_short_or_garbled_switch_table_fails(tmp_path, keep, match):
+    lines = [line for line in (CASES / "tgate_ron.dat").read_text().split("\n") if line.strip()]
+    (tmp_path / "tgate_ron.dat").write_text("\n".join(keep(lines)) + "\n")
+    with pytest.raises(model.ModelError, match=match):
+        model_bench.switch_table(tmp_path / "tgate_ron.dat", 0.6)
+
+
+def test_missing_switch_table_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="tgate_ron.dat: no such result file"):
+        model_bench.switch_table(tmp_path / "tgate_ron.dat", 0.6)
 
 
 def test_noise_of_tt_spectrum():
