@@ -89,23 +89,28 @@ build/bench/biquad_probed.spice: cells/biquad.spice tools/probe_biquad.py
 	$(PYTHON) tools/probe_biquad.py $< $@
 
 # ============================================================================
-# OTA layout
+# Layout
 # ============================================================================
 
-# Magic draws the OTA from the kit's generators; extblock.py adds the EXTBlock
-# that Magic leaves out over Rc, and plot_layout.py renders doc/ota_layout.png.
+# Magic draws each leaf from the kit's generators; extblock.py adds the
+# EXTBlock that Magic leaves out over every rppd (the count each leaf must
+# have), and plot_layout.py renders doc/LEAF_layout.png.
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES   := ota
+LAYOUTS   = $(LEAVES:%=build/layout/%.gds)
 
-layout: setup build/layout/ota.gds
+rppd_ota := 1
 
-build/layout/ota.gds: layout/ota.tcl layout/extblock.py layout/plot_layout.py
+layout: setup $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py layout/plot_layout.py
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl > build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "make layout: Magic wrote no $@"; exit 1; }
-	$(PYTHON) layout/extblock.py $@ 1
-	$(PYTHON) layout/plot_layout.py $@ doc/ota_layout.png
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl > build/layout/$*.magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.magic.log; echo "make layout: Magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/extblock.py $@ $(rppd_$*)
+	$(PYTHON) layout/plot_layout.py $@ doc/$*_layout.png
 
 # ============================================================================
 # Datasheet
@@ -154,9 +159,9 @@ thd-check: setup layout
 sim: build
 	signoff sim $(CONFIG) response function --corner $(CORNER_NAME)
 
-# The project's own LU.b and wide-metal spacing measurement of the drawn OTA
+# The project's own LU.b and wide-metal spacing measurement of every leaf
 rules: layout
-	$(PYTHON) tools/layout_rules.py --strict build/layout/ota.gds
+	for gds in $(LAYOUTS); do $(PYTHON) tools/layout_rules.py --strict $$gds || exit 1; done
 
 test: build
 	$(PYTHON) -m pytest -q tests
