@@ -104,7 +104,7 @@ rppd_ota := 1
 
 layout: setup $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py layout/plot_layout.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py layout/plot_layout.py
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl > build/layout/$*.magic.log 2>&1
