@@ -97,10 +97,17 @@ build/bench/biquad_probed.spice: cells/biquad.spice tools/probe_biquad.py
 # have), and plot_layout.py renders doc/LEAF_layout.png.
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES   := ota
+LEAVES   := ota clockgen bias
 LAYOUTS   = $(LEAVES:%=build/layout/%.gds)
 
-rppd_ota := 1
+# EXTBlock shapes of each leaf, one for each rppd cell that Magic generates;
+# the bias draws its four segments from one cell
+rppd_ota      := 1
+rppd_clockgen := 0
+rppd_bias     := 1
+
+# the clock generator's script reads its sizes from the schematic
+build/layout/clockgen.gds: cells/clockgen.spice
 
 layout: setup $(LAYOUTS)
 

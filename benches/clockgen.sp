@@ -1,4 +1,4 @@
-clockgen: non-overlap, late-phase delay, power and power-down of the clock generator
+clockgen: non-overlap, late-phase delay, edge delay, power and power-down of the clock generator
 * ----------------------------------------------------------------------------
 * clockgen.sp   clock generator testbench
 * ----------------------------------------------------------------------------
@@ -83,6 +83,9 @@ roh     0 onh 1k
 xpdhigh clkh onh h1 h2 h1d h2d h1db h2db high 0 clockgen
 xldhigh h1 h2 h1d h2d h1db h2db vdda vsg vvg 0 phase_load
 
+.save v(clk) v(vdda) v(p1) v(p2) v(p1d) v(p2d) v(p1db) v(p2db) i(vddrun) i(vddlow) i(vddhigh)
+.save v(l1) v(l2) v(l1d) v(l2d) v(l1db) v(l2db) v(h1) v(h2) v(h1d) v(h2d) v(h1db) v(h2db)
+
 .control
 set width=200
 tran 0.2n 3.1u 0 0.5n
@@ -90,6 +93,7 @@ tran 0.2n 3.1u 0 0.5n
 let half = v(vdda)[0] / 2
 let nonoverlap_ns = 1e3
 let late_ns = 1e3
+let edge_delay_ns = -1e3
 let count = 0
 
 * edges of four periods after start
@@ -98,6 +102,7 @@ repeat 4
   let rise_at = 1.03u + count * 0.5u
 
   * clock falling: phase 1 kind off, phase 2 kind on
+  meas tran clk_fall  when v(clk)=$&half  fall=1 td=$&fall_at
   meas tran p1_fall   when v(p1)=$&half   fall=1 td=$&fall_at
   meas tran p1d_fall  when v(p1d)=$&half  fall=1 td=$&fall_at
   meas tran p1db_rise when v(p1db)=$&half rise=1 td=$&fall_at
@@ -108,8 +113,11 @@ repeat 4
   let on_first = min(min(p2_rise, p2d_rise), p2db_fall)
   let nonoverlap_ns = min(nonoverlap_ns, (on_first - off_last) / 1n)
   let late_ns = min(late_ns, (min(p1d_fall, p1db_rise) - p1_fall) / 1n)
+  let on_last = max(max(p2_rise, p2d_rise), p2db_fall)
+  let edge_delay_ns = max(edge_delay_ns, (max(off_last, on_last) - clk_fall) / 1n)
 
   * clock rising: phase 2 kind off, phase 1 kind on
+  meas tran clk_rise  when v(clk)=$&half  rise=1 td=$&rise_at
   meas tran p2_fall   when v(p2)=$&half   fall=1 td=$&rise_at
   meas tran p2d_fall  when v(p2d)=$&half  fall=1 td=$&rise_at
   meas tran p2db_rise when v(p2db)=$&half rise=1 td=$&rise_at
@@ -120,6 +128,8 @@ repeat 4
   let on_first = min(min(p1_rise, p1d_rise), p1db_fall)
   let nonoverlap_ns = min(nonoverlap_ns, (on_first - off_last) / 1n)
   let late_ns = min(late_ns, (min(p2d_fall, p2db_rise) - p2_fall) / 1n)
+  let on_last = max(max(p1_rise, p1d_rise), p1db_fall)
+  let edge_delay_ns = max(edge_delay_ns, (max(off_last, on_last) - clk_rise) / 1n)
 
   let count = count + 1
 end
@@ -138,6 +148,7 @@ let pd_levels_ok = (v(l1)[low_end] lt 0.05) * (v(l2)[low_end] lt 0.05) * (v(l1d)
 
 print nonoverlap_ns
 print late_ns
+print edge_delay_ns
 print power_uw
 print pd_clk_low_na
 print pd_clk_high_na

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-# (top-plate net, bottom-plate net) of each array in cells/biquad.spice
+# (top-plate net, bottom-plate net) of each array in cells/network.spice
 ARRAYS = {
     "integrating_1": ("vg1", "v1"),
     "integrating_2": ("vg2", "out"),
@@ -17,12 +17,30 @@ ARRAYS = {
     "damping": ("tb", "bd"),
 }
 UNIT = "w=5.8u l=5.8u"
+SUBCIRCUIT = "network"
+
+
+def subcircuit_lines(text, name=SUBCIRCUIT):
+    """Lines between .subckt NAME and its .ends."""
+    lines, inside = [], False
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and inside:
+            raise ValueError(f"a subcircuit opens inside {name}")
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise ValueError(f"subcircuit {name} has no .ends" if inside else f"no subcircuit {name}")
 
 
 def unit_counts(text):
-    """Number of unit cap_cmim instances in each array of a biquad netlist."""
+    """Number of unit cap_cmim instances in each array of the network subcircuit."""
     counts = dict.fromkeys(ARRAYS, 0)
-    for line in text.split("\n"):
+    for line in subcircuit_lines(text):
         words = line.split("$")[0].split()
         if len(words) < 4 or not words[0].lower().startswith("x") or words[3].lower() != "cap_cmim":
             continue

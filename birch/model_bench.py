@@ -19,6 +19,7 @@ RESPONSE_DECK = ROOT / "benches" / "response.sp"
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 REFERENCES = ROOT / "benches" / "references.spice"
 BIQUAD = ROOT / "cells" / "biquad.spice"
+NETWORK = ROOT / "cells" / "network.spice"
 
 TONE_HZ = 20e3
 TONE_AMPLITUDE = 0.2
@@ -334,7 +335,7 @@ def main():
             raise model.ModelError(f"{name} is not set: run this from a signoff bench")
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature_c = float(os.environ["SIGNOFF_TEMP"])
-    counts = arrays.read_counts(BIQUAD)
+    counts = arrays.read_counts(NETWORK)
     load_f = output_load()
     write_spiceinit(folder)
 

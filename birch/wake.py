@@ -11,7 +11,7 @@ from birch import filter as biquad
 from birch import waveform
 
 SETTLE_FRACTION = 0.01
-NETLIST = Path(__file__).resolve().parents[1] / "cells" / "biquad.spice"
+NETLIST = Path(__file__).resolve().parents[1] / "cells" / "network.spice"
 
 
 def state_error(source, first, second, coefficients):

@@ -72,20 +72,4 @@ xo2  s2  ng vss vss sg13_lv_nmos w=15u  l=1u    ng=3  ; 3 units
 xc2  k2  na s2  vss sg13_lv_nmos w=7.5u l=0.5u  ng=3
 xsw2 ib2 on k2  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-cw_onb   onb   vss 2f ; wire-load estimate
-cw_vcore vcore vss 3f ; wire-load estimate
-cw_ng    ng    vss 5f ; wire-load estimate, runs to both outputs
-cw_na    na    vss 5f ; wire-load estimate, runs to both outputs
-cw_pg    pg    vss 2f ; wire-load estimate
-cw_kn    kn    vss 2f ; wire-load estimate
-cw_rs    rs    vss 2f ; wire-load estimate
-cw_start start vss 1f ; wire-load estimate
-cw_s1    s1    vss 1f ; wire-load estimate
-cw_s2    s2    vss 1f ; wire-load estimate
-cw_k1    k1    vss 1f ; wire-load estimate
-cw_k2    k2    vss 1f ; wire-load estimate
-
 .ends bias

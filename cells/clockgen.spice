@@ -94,25 +94,4 @@ xk2d  p2d  onb vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
 xk1db p1db on  vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
 xk2db p2db on  vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-cw_onb   onb   vss 3f  ; wire-load estimate, header gate and keepers
-cw_vl    vl    vss 10f ; wire-load estimate, switched supply
-cw_clkb  clkb  vss 2f  ; wire-load estimate
-cw_a1    a1    vss 1f  ; wire-load estimate
-cw_a2    a2    vss 1f  ; wire-load estimate
-cw_b1    b1    vss 1f  ; wire-load estimate
-cw_b2    b2    vss 1f  ; wire-load estimate
-cw_c1    c1    vss 1f  ; wire-load estimate
-cw_c2    c2    vss 1f  ; wire-load estimate
-cw_e1    e1    vss 1f  ; wire-load estimate
-cw_e2    e2    vss 1f  ; wire-load estimate
-cw_f1    f1    vss 1f  ; wire-load estimate
-cw_f2    f2    vss 1f  ; wire-load estimate
-cw_fb1   fb1   vss 2f  ; wire-load estimate, crosses to the other side
-cw_fb2   fb2   vss 2f  ; wire-load estimate, crosses to the other side
-cw_p1dbx p1dbx vss 1f  ; wire-load estimate
-cw_p2dbx p2dbx vss 1f  ; wire-load estimate
-
 .ends clockgen

@@ -204,3 +204,88 @@ proc place_device {name x gate_y row} {
     set gates [lrepeat $nf $gate]
     return [place_mos $name $type [expr {double($w) / $nf}] $l $contacts $gates $x $gate_y $row]
 }
+
+# ============================================================================
+# Channel and checks
+# ============================================================================
+
+# One Metal3 track a channel net, from bottom upwards; nets that only the
+# NMOS row uses take the lowest tracks. Fills track_y and track_x.
+proc assign_tracks {nets bottom} {
+    global terminals track track_y track_x
+    set order {}
+    foreach net $nets {
+        set p 0
+        set all 0
+        foreach terminal $terminals {
+            if {[lindex $terminal 0] eq $net} {
+                incr all
+                if {[lindex $terminal 4] eq "p"} {
+                    incr p
+                }
+            }
+        }
+        lappend order [list $net [expr {$all ? double($p) / $all : 0.5}]]
+    }
+    set index 0
+    foreach item [lsort -real -index 1 $order] {
+        set net [lindex $item 0]
+        dict set track_y $net [fmt [expr {$bottom + 0.3 + $index * $track}]]
+        dict set track_x $net {}
+        incr index
+    }
+}
+
+# Drops a supply terminal straight onto its rail and returns {}; for any
+# other net, records the terminal on its track and returns the y at which
+# the net leaves it.
+proc terminal_exit {terminal} {
+    global vdda_y vss_y track_x
+    lassign $terminal net kind x y row away layer
+    if {$net eq "vdda"} {
+        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$vdda_y - 0.5}] vdda
+        return {}
+    }
+    if {$net eq "vss"} {
+        rect m1 [expr {$x - 0.13}] [expr {$vss_y + 0.5}] [expr {$x + 0.13}] $y vss
+        return {}
+    }
+    dict lappend track_x $net $x
+    if {$kind eq "contact"} {
+        # metal1 grown away from the gate contacts, so the via has its
+        # overlap without nearing them
+        set y0 [expr {$y - 0.08 * $away}]
+        set y1 [expr {$y + 0.3 * $away}]
+        rect m1 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}] $net
+        set y [expr {$y + 0.12 * $away}]
+    }
+    return $y
+}
+
+# Stops the script where two wires of this script on one metal come closer
+# than spacing gives; the kit's DRC deck judges the whole layout.
+proc check_spacing {spacing script} {
+    global shapes
+    set faults 0
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] layer ax1 ay1 ax2 ay2 anet
+        set gap [dict get $spacing $layer]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] other bx1 by1 bx2 by2 bnet
+            if {$other ne $layer || $anet eq $bnet} {
+                continue
+            }
+            if {$bx1 < $ax2 + $gap - 0.001 && $ax1 < $bx2 + $gap - 0.001 &&
+                $by1 < $ay2 + $gap - 0.001 && $ay1 < $by2 + $gap - 0.001} {
+                puts stderr "too close on $layer: $anet ($ax1 $ay1 $ax2 $ay2) and $bnet ($bx1 $by1 $bx2 $by2)"
+                incr faults
+            }
+        }
+    }
+    if {$faults > 0} {
+        puts stderr "$script: $faults wire conflicts"
+        quit -noprompt
+    }
+}
+

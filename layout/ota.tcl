@@ -324,48 +324,15 @@ rail vss $vss_y $n_left $n_right psd psc
 # strip on Metal5), the NMOS row comes up on Metal4.
 
 # nets that only the NMOS row uses take the lowest tracks
-set order {}
-foreach net $channel_nets {
-    set p 0
-    set all 0
-    foreach terminal $terminals {
-        if {[lindex $terminal 0] eq $net} {
-            incr all
-            if {[lindex $terminal 4] eq "p"} {
-                incr p
-            }
-        }
-    }
-    lappend order [list $net [expr {$all ? double($p) / $all : 0.5}]]
-}
-set index 0
-foreach item [lsort -real -index 1 $order] {
-    set net [lindex $item 0]
-    dict set track_y $net [fmt [expr {$channel_bottom + 0.3 + $index * $track}]]
-    dict set track_x $net {}
-    incr index
-}
+assign_tracks $channel_nets $channel_bottom
 
 foreach terminal $terminals {
     lassign $terminal net kind x y row away layer
-    if {$net eq "vdda"} {
-        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$vdda_y - 0.5}] vdda
-        continue
-    }
-    if {$net eq "vss"} {
-        rect m1 [expr {$x - 0.13}] [expr {$vss_y + 0.5}] [expr {$x + 0.13}] $y vss
+    set y [terminal_exit $terminal]
+    if {$y eq {}} {
         continue
     }
     set ty [dict get $track_y $net]
-    dict lappend track_x $net $x
-    if {$kind eq "contact"} {
-        # metal1 grown away from the gate contacts, so the via has its
-        # overlap without nearing them
-        set y0 [expr {$y - 0.08 * $away}]
-        set y1 [expr {$y + 0.3 * $away}]
-        rect m1 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}] $net
-        set y [expr {$y + 0.12 * $away}]
-    }
     if {$row eq "p" && $layer eq ""} {
         via 1 $x $y $net
         vwire m2 $x $y $ty $net
@@ -416,31 +383,7 @@ port_label vss m1 [expr {$n_left + 0.3}] $vss_y [incr index]
 # ============================================================================
 # Own spacing check and output
 # ============================================================================
-# Catches wires of this script that come too close on one metal; the kit's
-# DRC deck judges the whole layout.
-
-set spacing {m1 0.18 m2 0.21 m3 0.21 m4 0.21 m5 0.21 m6 1.64}
-set faults 0
-set count [llength $shapes]
-for {set i 0} {$i < $count} {incr i} {
-    lassign [lindex $shapes $i] layer ax1 ay1 ax2 ay2 anet
-    set gap [dict get $spacing $layer]
-    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-        lassign [lindex $shapes $j] other bx1 by1 bx2 by2 bnet
-        if {$other ne $layer || $anet eq $bnet} {
-            continue
-        }
-        if {$bx1 < $ax2 + $gap - 0.001 && $ax1 < $bx2 + $gap - 0.001 &&
-            $by1 < $ay2 + $gap - 0.001 && $ay1 < $by2 + $gap - 0.001} {
-            puts stderr "too close on $layer: $anet ($ax1 $ay1 $ax2 $ay2) and $bnet ($bx1 $by1 $bx2 $by2)"
-            incr faults
-        }
-    }
-}
-if {$faults > 0} {
-    puts stderr "ota.tcl: $faults wire conflicts"
-    quit -noprompt
-}
+check_spacing {m1 0.18 m2 0.21 m3 0.21 m4 0.21 m5 0.21 m6 1.64} ota.tcl
 
 load $top
 select top cell

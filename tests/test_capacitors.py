@@ -9,7 +9,8 @@ import pytest
 
 from birch import filter as biquad
 
-NETLIST = Path(__file__).resolve().parents[1] / "cells" / "biquad.spice"
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+NETLIST = CELLS / "network.spice"
 RATE = 2e6
 
 # bilinear Butterworth poles prewarped at 97.5 kHz
@@ -59,7 +60,7 @@ def test_halved_clock_halves_the_corner():
     ("xc1 ta vss cap_cmim w=5.8u l=5.8u", "no known array"),
 ])
 def test_garbled_array_fails(line, words):
-    text = NETLIST.read_text() + "\n" + line + "\n"
+    text = NETLIST.read_text().replace(".ends network", line + "\n.ends network")
     with pytest.raises(ValueError, match=words):
         biquad.unit_counts(text)
 
@@ -68,3 +69,29 @@ def test_missing_array_fails():
     text = "\n".join(line for line in NETLIST.read_text().split("\n") if not line.startswith("xcd"))
     with pytest.raises(ValueError, match="damping"):
         biquad.unit_counts(text)
+
+
+def test_capacitor_outside_the_network_is_not_counted():
+    text = NETLIST.read_text() + "\nxc1 vg1 v1 cap_cmim w=5.8u l=5.8u\n"
+    assert biquad.unit_counts(text)["integrating_1"] == 23
+
+
+def test_biquad_holds_no_capacitor_of_its_own():
+    for line in (CELLS / "biquad.spice").read_text().lower().split("\n"):
+        assert "cap_cmim" not in line.split("$")[0]
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace(".subckt network", ".subckt arrays"), "no subcircuit network"),
+    (lambda text: text.replace(".ends network", ""), "no .ends"),
+    (lambda text: text.replace("* Top-plate switches", ".subckt inner a b"), "opens inside network"),
+    (lambda text: "", "no subcircuit network"),
+])
+def test_unreadable_network_fails(edit, words):
+    with pytest.raises(ValueError, match=words):
+        biquad.unit_counts(edit(NETLIST.read_text()))
+
+
+def test_biquad_netlist_is_refused():
+    with pytest.raises(ValueError, match="no subcircuit network"):
+        biquad.read_counts(CELLS / "biquad.spice")

@@ -40,7 +40,7 @@ def parameters(**changes):
 # Ideal model against H(z)
 # ============================================================================
 
-@pytest.mark.parametrize("counts", [COUNTS, arrays.read_counts(Path(__file__).parent.parent / "cells" / "biquad.spice")])
+@pytest.mark.parametrize("counts", [COUNTS, arrays.read_counts(Path(__file__).parent.parent / "cells" / "network.spice")])
 def test_ideal_model_follows_h_of_z(counts):
     samples = model.step_response(model.Biquad(counts), step=0.05, count=400)
     frequencies = np.linspace(0.0, RATE / 2, 401)

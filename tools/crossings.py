@@ -36,6 +36,7 @@ BLOCK_LIMITS = {
     ("bias", "start_off"):           (1, None, "bias off before ON rises"),
     ("clockgen", "nonoverlap_ns"):   (1, None, "phases never overlap"),
     ("clockgen", "late_ns"):         (1, None, "late phases open after early ones"),
+    ("clockgen", "edge_delay_ns"):   (None, 25, "every phase edge within 25 ns of its CLK edge"),
     ("clockgen", "pd_levels_ok"):    (1, None, "phase lines at their off levels in power-down"),
     ("clockgen", "pd_clk_low_na"):   (None, 50, "power-down budget of the clock generator"),
     ("clockgen", "pd_clk_high_na"):  (None, 50, "power-down budget of the clock generator"),

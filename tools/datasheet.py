@@ -590,7 +590,7 @@ def plot_response(root, build, run, output, label):
         if missing := [display(root, path) for path in paths.values() if not path.is_file()]:
             raise DatasheetError(f"no model response.csv and no response bench waveform: "
                                  f"{', '.join(missing)} missing")
-        counts = biquad.read_counts(root / "cells" / "biquad.spice")
+        counts = biquad.read_counts(root / "cells" / "network.spice")
         curve = np.linspace(0.0, CLOCK_HZ / 2, 401)
         axes.plot(curve / 1e3, 20 * np.log10(np.abs(biquad.response(counts, curve, CLOCK_HZ))),
                   color="0.3", lw=1, label="ideal H(z) of the capacitor arrays")

@@ -38,7 +38,7 @@ def main():
 
     frequencies = np.logspace(3, np.log10(rate / 2), 400)
     measured = np.abs(response.frequency_response(samples, step, rate, frequencies))
-    counts = biquad.read_counts(Path(__file__).resolve().parents[1] / "cells" / "biquad.spice")
+    counts = biquad.read_counts(Path(__file__).resolve().parents[1] / "cells" / "network.spice")
     ideal = np.abs(biquad.response(counts, frequencies, rate))
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
