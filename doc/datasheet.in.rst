@@ -98,12 +98,14 @@ not measured belongs to a part that is not built or not met yet, as section
 11 gives.
 
 The Source column names the circuit behind each figure. The transistor
-benches of the macro simulate every block from its schematic and the OTA
-from its layout, extracted with wiring capacitance, in both integrators.
-The sign-off values call these figures schematic, so the table gives them as
-"schematic, OTA extracted". The rows of the OTA alone simulate its extracted
-layout, and the model rows the behavioural model, with parameters from block
-simulations of the extracted OTA.
+benches of the macro simulate the OTA (in both integrators), the bias and
+the clock generator from their layouts, extracted with wiring capacitance,
+and the switched-capacitor network, its switches and the sequencer's cells
+from their schematics. The sign-off values call these figures schematic, so
+the table gives them as "schematic, OTA, BIAS, CLOCKGEN extracted". The rows
+of each drawn leaf alone simulate its extracted layout, and the model rows
+the behavioural model, with parameters from block simulations of the same
+extracted leaves.
 
 {{spec_table}}
 
@@ -220,15 +222,25 @@ phase held.
 The OTA is drawn in Magic from the PDK's device generators. The input pair
 is common-centroid in its own NWell tied to the tail, the NMOS mirror is
 interdigitated, and the bias mirrors sit side by side at one length with
-dummies at each end. The other blocks are simulated from their schematics
-and are not drawn yet.
+dummies at each end. The bias places its K = 8 pair common-centroid about
+its unit with the output sinks beside the unit, and its four rppd segments
+side by side. The clock generator draws its two sides as mirror images
+about the thick-oxide header. The switched-capacitor network is simulated
+from its schematic and is not drawn yet.
 
 {{layout}}
 
-The picture below shows the drawn OTA, as ``make layout`` renders it.
+The pictures below show the drawn OTA, bias and clock generator, as
+``make layout`` renders them.
 
 .. image:: ota_layout.png
    :alt: OTA layout
+
+.. image:: bias_layout.png
+   :alt: bias layout
+
+.. image:: clockgen_layout.png
+   :alt: clock generator layout
 
 11. Open items
 ==============

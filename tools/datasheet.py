@@ -29,7 +29,9 @@ import results_table
 TOOL = "tools/datasheet.py"
 MACRO = "birch_lowpass"
 OTA = "ota"
-CONFIGURATIONS = {MACRO: "signoff/birch_lowpass.toml", OTA: "signoff/ota.toml"}
+CONFIGURATIONS = {MACRO: "signoff/birch_lowpass.toml", OTA: "signoff/ota.toml",
+                  "bias": "signoff/bias.toml", "clockgen": "signoff/clockgen.toml"}
+LEAF_TITLES = {OTA: "OTA", "bias": "bias", "clockgen": "clock generator"}
 WAKE_CORNER = "ss_1v08_m20c"
 CLOCK_HZ = 2e6
 PLACEHOLDER = re.compile(r"^\{\{(\w+)\}\}$")
@@ -462,7 +464,7 @@ def run_names(runs, commit):
         parts.append(f"``signoff run {run.configuration_path}`` gave the verdict SIGNOFF "
                      f"{run.report['verdict']} (signoff {run.report['version']})")
     return (f"The figures come from the whole sign-off run of commit {commit}. "
-            + ", and ".join(parts) + ". Every input file that the two reports list equals the file in that checkout, and "
+            + ", and ".join(parts) + ". Every input file that the reports list equals the file in that checkout, and "
             "every judged row's limits equal those of the configuration.")
 
 
@@ -665,7 +667,7 @@ def corner_rows(run, name, corners):
 
 
 def blocks(root, build, runs, pending, commit, doc):
-    macro, ota = runs
+    macro, ota, *_ = runs
     values = {run.name: run.values_shown for run in runs}
     reports = [display(root, build / "signoff" / run.name / "report.json") for run in runs]
     wake_path = build / "signoff" / MACRO / "spec" / "wake" / WAKE_CORNER / "wake.dat"
@@ -749,23 +751,23 @@ def blocks(root, build, runs, pending, commit, doc):
                   f"{ota.configuration_path} on the extracted OTA, and the loop figures from {label}."),
         table(["Figure", "Condition"] + corners + ["Unit"], lines))
 
-    figures = ota.report.get("figures", {})
-    if "ota.area_um2" in figures:
-        area = f"The drawn OTA covers {number(figures['ota.area_um2'])} um2 in the LVS check of the {OTA} run"
-    else:
-        readme = re.search(r"([\d.]+) um2", (root / "README.md").read_text())
-        if not readme:
-            raise DatasheetError(f"{reports[1]}: no ota.area_um2, and README.md gives no area")
-        area = f"The drawn OTA covers {readme.group(1)} um2 as the README gives it, since the {OTA} run has no area"
-    if "ota.wiring_fF" in figures:
-        area += f", with {number(figures['ota.wiring_fF'])} fF of extracted wiring"
-    checks = []
-    for check in ("drc", "lvs", "pex"):
-        item = ota.item(check, OTA)
-        checks.append(f"{check.upper()} {item['status']} ({item['text']})" if item else f"{check.upper()} not run")
-    found["layout"] = block(
-        [reports[1]],
-        paragraph(area + ". The checks of that run gave " + ", ".join(checks) + "."))
+    sentences = []
+    for run in runs[1:]:
+        title = LEAF_TITLES[run.name]
+        figures = run.report.get("figures", {})
+        if f"{run.name}.area_um2" not in figures:
+            raise DatasheetError(f"{display(root, build / 'signoff' / run.name / 'report.json')}: "
+                                 f"no {run.name}.area_um2")
+        text = (f"The drawn {title} covers {number(figures[f'{run.name}.area_um2'])} um2 in the LVS check "
+                f"of the {run.name} run")
+        if f"{run.name}.wiring_fF" in figures:
+            text += f", with {number(figures[f'{run.name}.wiring_fF'])} fF of extracted wiring"
+        checks = []
+        for check in ("drc", "lvs", "pex"):
+            item = run.item(check, run.name)
+            checks.append(f"{check.upper()} {item['status']} ({item['text']})" if item else f"{check.upper()} not run")
+        sentences.append(text + ". The checks of that run gave " + ", ".join(checks) + ".")
+    found["layout"] = block(reports[1:], *(paragraph(sentence) for sentence in sentences))
 
     found["pending"] = block(["signoff/pending", *reports], pending_text(runs, pending))
     return found
