@@ -97,7 +97,7 @@ build/bench/biquad_probed.spice: cells/biquad.spice tools/probe_biquad.py
 # have), and plot_layout.py renders doc/LEAF_layout.png.
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES   := ota clockgen bias
+LEAVES   := ota clockgen bias network
 LAYOUTS   = $(LEAVES:%=build/layout/%.gds)
 
 # EXTBlock shapes of each leaf, one for each rppd cell that Magic generates;
@@ -105,6 +105,7 @@ LAYOUTS   = $(LEAVES:%=build/layout/%.gds)
 rppd_ota      := 1
 rppd_clockgen := 0
 rppd_bias     := 1
+rppd_network  := 0
 
 # the clock generator's script reads its sizes from the schematic
 build/layout/clockgen.gds: cells/clockgen.spice

@@ -16,6 +16,8 @@ ARRAYS = {
     "coupling": ("tb", "bc"),
     "damping": ("tb", "bd"),
 }
+# both plates on VSS: the dummies around the arrays, counted in none
+DUMMY = ("vss", "vss")
 UNIT = "w=5.8u l=5.8u"
 SUBCIRCUIT = "network"
 
@@ -49,6 +51,8 @@ def unit_counts(text):
         if any(word.lower().startswith("m=") for word in words):
             raise ValueError(f"{words[0]} is multiplied with m=")
         pair = (words[1].lower(), words[2].lower())
+        if pair == DUMMY:
+            continue
         names = [name for name, nets in ARRAYS.items() if nets == pair]
         if not names:
             raise ValueError(f"{words[0]} sits between {pair[0]} and {pair[1]}, in no known array")

@@ -23,7 +23,8 @@ xnet in out v1 vg1 vg2 vsg vvg p1 p2 p1d p2d p1db p2db rst on rsth vdda vss netw
 * ============================================================================
 * Wire-load estimates
 * ============================================================================
-* Nets between the OTAs and the network. Its inner nets carry their own.
+* Nets between the OTAs and the network, whose routing is not drawn yet; the
+* wiring inside each leaf comes from its extraction.
 
 cw_vg1  vg1  vss 5f
 cw_vg2  vg2  vss 5f

@@ -81,6 +81,49 @@ xcd4 tb bd cap_cmim w=5.8u l=5.8u
 xcd5 tb bd cap_cmim w=5.8u l=5.8u
 xcd6 tb bd cap_cmim w=5.8u l=5.8u
 
+* dummies, 40 units with both plates on VSS: the ring of 36 around the
+* arrays and four inside the groups. They are drawn, so LVS needs them here.
+xdum01 vss vss cap_cmim w=5.8u l=5.8u
+xdum02 vss vss cap_cmim w=5.8u l=5.8u
+xdum03 vss vss cap_cmim w=5.8u l=5.8u
+xdum04 vss vss cap_cmim w=5.8u l=5.8u
+xdum05 vss vss cap_cmim w=5.8u l=5.8u
+xdum06 vss vss cap_cmim w=5.8u l=5.8u
+xdum07 vss vss cap_cmim w=5.8u l=5.8u
+xdum08 vss vss cap_cmim w=5.8u l=5.8u
+xdum09 vss vss cap_cmim w=5.8u l=5.8u
+xdum10 vss vss cap_cmim w=5.8u l=5.8u
+xdum11 vss vss cap_cmim w=5.8u l=5.8u
+xdum12 vss vss cap_cmim w=5.8u l=5.8u
+xdum13 vss vss cap_cmim w=5.8u l=5.8u
+xdum14 vss vss cap_cmim w=5.8u l=5.8u
+xdum15 vss vss cap_cmim w=5.8u l=5.8u
+xdum16 vss vss cap_cmim w=5.8u l=5.8u
+xdum17 vss vss cap_cmim w=5.8u l=5.8u
+xdum18 vss vss cap_cmim w=5.8u l=5.8u
+xdum19 vss vss cap_cmim w=5.8u l=5.8u
+xdum20 vss vss cap_cmim w=5.8u l=5.8u
+xdum21 vss vss cap_cmim w=5.8u l=5.8u
+xdum22 vss vss cap_cmim w=5.8u l=5.8u
+xdum23 vss vss cap_cmim w=5.8u l=5.8u
+xdum24 vss vss cap_cmim w=5.8u l=5.8u
+xdum25 vss vss cap_cmim w=5.8u l=5.8u
+xdum26 vss vss cap_cmim w=5.8u l=5.8u
+xdum27 vss vss cap_cmim w=5.8u l=5.8u
+xdum28 vss vss cap_cmim w=5.8u l=5.8u
+xdum29 vss vss cap_cmim w=5.8u l=5.8u
+xdum30 vss vss cap_cmim w=5.8u l=5.8u
+xdum31 vss vss cap_cmim w=5.8u l=5.8u
+xdum32 vss vss cap_cmim w=5.8u l=5.8u
+xdum33 vss vss cap_cmim w=5.8u l=5.8u
+xdum34 vss vss cap_cmim w=5.8u l=5.8u
+xdum35 vss vss cap_cmim w=5.8u l=5.8u
+xdum36 vss vss cap_cmim w=5.8u l=5.8u
+xdum37 vss vss cap_cmim w=5.8u l=5.8u
+xdum38 vss vss cap_cmim w=5.8u l=5.8u
+xdum39 vss vss cap_cmim w=5.8u l=5.8u
+xdum40 vss vss cap_cmim w=5.8u l=5.8u
+
 * ============================================================================
 * Top-plate switches
 * ============================================================================
@@ -128,21 +171,7 @@ xmrp2 rstl  on   vdda  vdda sg13_lv_pmos w=0.3u l=0.3u  $ slow edge is fine, res
 xmrp1 pu1   rst  vdda  vdda sg13_lv_pmos w=0.3u l=0.3u  $ as xmrp2
 xmrp4 rstl  rsth pu1   vdda sg13_lv_pmos w=0.3u l=0.3u  $ as xmrp2
 xmrp5 rstl  p1db pu1   vdda sg13_lv_pmos w=0.3u l=0.3u  $ as xmrp2
-xmrn3 rsth rstl vss  vss  sg13_lv_nmos w=0.3u l=0.3u  $ drives 4 switch gates, about 20 fF
+xmrn3 rsth rstl vss  vss  sg13_lv_nmos w=0.3u l=0.3u  $ drives 4 switch gates and 43 fF of drawn wiring
 xmrp3 rsth rstl vdda vdda sg13_lv_pmos w=0.6u l=0.3u  $ twice xmrn3 for PMOS mobility
-
-* ============================================================================
-* Wire-load estimates
-* ============================================================================
-* Inner nets only, until the network is drawn. Loads of the port nets stay in
-* the biquad.
-
-cw_ta   ta   vss 4f
-cw_tb   tb   vss 4f
-cw_bin  bin  vss 3f
-cw_bfb  bfb  vss 3f
-cw_bc   bc   vss 3f
-cw_bd   bd   vss 3f
-cw_rstl rstl vss 5f
 
 .ends network

@@ -98,11 +98,12 @@ not measured belongs to a part that is not built or not met yet, as section
 11 gives.
 
 The Source column names the circuit behind each figure. The transistor
-benches of the macro simulate the OTA (in both integrators), the bias and
-the clock generator from their layouts, extracted with wiring capacitance,
-and the switched-capacitor network, its switches and the sequencer's cells
-from their schematics. The sign-off values call these figures schematic, so
-the table gives them as "schematic, OTA, BIAS, CLOCKGEN extracted". The rows
+benches of the macro simulate the OTA (in both integrators), the bias, the
+clock generator and the switched-capacitor network from their layouts,
+extracted with wiring capacitance, and the wiring between them, the
+sequencer's cells and the levels above the leaves from their schematics. The
+sign-off values call these figures schematic, so the table gives them as
+"schematic, OTA, BIAS, CLOCKGEN, NETWORK extracted". The rows
 of each drawn leaf alone simulate its extracted layout, and the model rows
 the behavioural model, with parameters from block simulations of the same
 extracted leaves.
@@ -225,13 +226,17 @@ interdigitated, and the bias mirrors sit side by side at one length with
 dummies at each end. The bias places its K = 8 pair common-centroid about
 its unit with the output sinks beside the unit, and its four rppd segments
 side by side. The clock generator draws its two sides as mirror images
-about the thick-oxide header. The switched-capacitor network is simulated
-from its schematic and is not drawn yet.
+about the thick-oxide header. The switched-capacitor network places its six
+arrays of one unit cap_cmim in two groups, each integrating array in the
+middle columns with its switched arrays in the outer columns about it, inside
+a ring of dummy units. Every top plate reaches a channel of its own net on
+TopMetal1 over a grounded Metal5 strip, and no clock line crosses a top-plate
+net.
 
 {{layout}}
 
-The pictures below show the drawn OTA, bias and clock generator, as
-``make layout`` renders them.
+The pictures below show the drawn OTA, bias, clock generator and
+switched-capacitor network, as ``make layout`` renders them.
 
 .. image:: ota_layout.png
    :alt: OTA layout
@@ -241,6 +246,9 @@ The pictures below show the drawn OTA, bias and clock generator, as
 
 .. image:: clockgen_layout.png
    :alt: clock generator layout
+
+.. image:: network_layout.png
+   :alt: switched-capacitor network layout
 
 11. Open items
 ==============

@@ -681,3 +681,76 @@ Fix
    None yet. The miss stands in signoff/pending as thd_check_agreement with
    its best figure, 3.3 dB at tt from the first attempt, and the model
    keeps the second, whose terms the transistor runs confirm.
+
+23. Clock generator's phase edges late once drawn
+=================================================
+
+What failed
+   The first layout of the clock generator gave 29.4 ns from a CLK edge to
+   the latest phase edge at ss_1v08_m20c (clockgen bench, ``signoff sim``
+   of signoff/clockgen.toml on the extracted netlist), against the 25 ns
+   that its row allows. The schematic with its wire-load estimates gave
+   about 17.4 ns at tt.
+
+Cause
+   The delay lines are inverters of long devices with 0.15 and 0.3 um
+   widths, so every femtofarad of wiring on their nodes (b, c and f of
+   each side) adds about 0.5 ns at ss_1v08_m20c (a trial on the extracted
+   netlist). The first placement ran those nets across the cell on long
+   channel tracks.
+
+Fix
+   Each PMOS sits above its NMOS in a column, each stage's drain faces the
+   next stage, side 1 mirrors side 2 about the header, and only the nets
+   that cross the whole cell (vl, on, onb, clk, clkb, fb1, fb2) run on
+   Metal5 above the PMOS row, so the channel keeps three short tracks. The
+   edge delay is then 18.89, 23.93 and 17.25 ns at tt, ss_1v08_m20c and
+   ff_1v32_85c, with non-overlap of 5.95 to 7.46 ns and late-phase delay of
+   2.62 to 3.81 ns (``signoff run signoff/clockgen.toml``). The margin at
+   ss_1v08_m20c is 1.1 ns.
+
+24. Bias start-up slower once drawn
+===================================
+
+What failed
+   Nothing failed a row. The extracted bias starts in 0.30 us at tt against
+   0.21 us on the schematic (bias bench of the macro, ``signoff sim`` at
+   tt), well inside the 4 us of bias_startup, but the first layout gave
+   0.32 us on the leaf's own bench.
+
+Cause
+   The extracted capacitance around START, ONB and the core nodes keeps
+   the start-up injector on longer, so NG overshoots to 0.43 V against
+   0.33 V on the schematic and the output current peaks at 14 uA against
+   7 uA before it settles. The first layout also ran START beside ONB on
+   neighbouring tracks for 36 um, 7.3 fF of coupling. On the leaf bench at
+   tt the start-up is 0.143 us on the schematic without wire loads, 0.195 us
+   with the extracted devices and no wiring, and 0.296 us with the whole
+   extraction.
+
+Fix
+   The start-up and enable devices are placed left of both rows, away from
+   ONB's run, which gave 0.296 us. The remaining slowdown is the wiring
+   itself and has 3.5 us of margin at every corner (bias_startup of
+   ``signoff run signoff/bias.toml``: 0.296, 0.487 and 0.272 us).
+
+25. Damping array's extracted ratio off by 0.93%
+================================================
+
+What failed
+   The first drawing of the switched-capacitor network gave the damping
+   array 0.93% more charge transfer against CB than its 6/11 unit count in
+   the extracted netlist (network_ratio bench, ``signoff sim`` of
+   signoff/network.toml at tt), past the 0.5% that its row allows.
+
+Cause
+   The top plates of neighbouring columns ran in alternating channels, so
+   the tb channel of the damping units lay beside the out bus of the CB
+   units and took its fringe capacitance as part of the damping array.
+
+Fix
+   Each channel serves only its own column or column pair, so every unit
+   borders exactly one channel of its own net, and a grounded Metal5 strip
+   lies under every channel. The damping error fell to 0.049, 0.045 and
+   0.054% at tt, ss_1v08_m20c and ff_1v32_85c, and the other three arrays
+   to 0.023% or less (``signoff run signoff/network.toml``).

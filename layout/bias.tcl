@@ -147,34 +147,12 @@ proc place_row {groups x gate_y row} {
     return [list [expr {$x - $device_gap}] $names]
 }
 
-# Vertical extent of placed cells
-proc extent {names} {
-    global top
-    load $top
-    select top cell
-    set low 1e9
-    set high -1e9
-    foreach name $names {
-        select cell $name
-        set low [expr {min($low, [lindex [box values] 1])}]
-        set high [expr {max($high, [lindex [box values] 3])}]
-    }
-    select clear
-    return [list $low $high]
-}
 
 # ============================================================================
 # Start
 # ============================================================================
 
-set top bias
-set cells [dict create]
-set shapes {}
-set terminals {}
-cellname create $top
-load $top
-units microns
-snap internal
+start_cell bias
 
 # Every net but the supplies and the joints of R gets its own track in
 # the channel between the rows.

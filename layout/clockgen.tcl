@@ -70,14 +70,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Start
 # ============================================================================
 
-set top clockgen
-set cells [dict create]
-set shapes {}
-set terminals {}
-cellname create $top
-load $top
-units microns
-snap internal
+start_cell clockgen
 
 # Every device of the schematic is placed exactly once.
 set placed [concat $left_middle $right_middle xhead]
@@ -452,13 +445,6 @@ foreach net [dict keys $track_y] {
 # Ports
 # ============================================================================
 
-proc port_label {name layer x y index} {
-    box values [fmt [expr {$x - 0.1}]]um [fmt [expr {$y - 0.1}]]um [fmt [expr {$x + 0.1}]]um [fmt [expr {$y + 0.1}]]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
 set index 1
 foreach name {clk on p1 p2 p1d p2d p1db p2db} {
     set xs [lsort -real [dict get $track_x $name]]

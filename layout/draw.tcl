@@ -5,6 +5,48 @@
 # and terminals, and the size and conn dictionaries that place_device reads.
 
 # ============================================================================
+# Cell
+# ============================================================================
+
+# A new top cell, with the lists that the procedures below fill
+proc start_cell {name} {
+    global top cells shapes terminals
+    set top $name
+    set cells [dict create]
+    set shapes {}
+    set terminals {}
+    cellname create $top
+    load $top
+    units microns
+    snap internal
+}
+
+# Vertical extent of placed cells
+proc extent {names} {
+    global top
+    load $top
+    select top cell
+    set low 1e9
+    set high -1e9
+    foreach name $names {
+        select cell $name
+        set low [expr {min($low, [lindex [box values] 1])}]
+        set high [expr {max($high, [lindex [box values] 3])}]
+    }
+    select clear
+    return [list $low $high]
+}
+
+# A port label at one point, numbered index
+proc port_label {name layer x y index} {
+    box values [fmt [expr {$x - 0.1}]]um [fmt [expr {$y - 0.1}]]um [fmt [expr {$x + 0.1}]]um [fmt [expr {$y + 0.1}]]um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# ============================================================================
 # Shapes
 # ============================================================================
 

@@ -116,14 +116,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Start
 # ============================================================================
 
-set top ota
-set cells [dict create]
-set shapes {}
-set terminals {}
-cellname create $top
-load $top
-units microns
-snap internal
+start_cell ota
 
 # Channel between the rows: the PMOS row's gate contacts sit at p_gate_y,
 # the NMOS row's at n_gate_y. The tracks are filled in below.
@@ -364,13 +357,6 @@ foreach net [dict keys $track_y] {
 # Ports
 # ============================================================================
 
-proc port_label {name layer x y index} {
-    box values [fmt [expr {$x - 0.1}]]um [fmt [expr {$y - 0.1}]]um [fmt [expr {$x + 0.1}]]um [fmt [expr {$y + 0.1}]]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
 set index 1
 foreach name {inp inn out ib on hold} {
     set xs [lsort -real [dict get $track_x $name]]

@@ -65,6 +65,23 @@ def test_garbled_array_fails(line, words):
         biquad.unit_counts(text)
 
 
+def test_dummies_are_counted_in_no_array():
+    text = NETLIST.read_text()
+    assert sum(line.split()[1:3] == ["vss", "vss"] for line in text.split("\n") if line.startswith("xdum")) == 40
+    extra = text.replace(".ends network", "xdum99 vss vss cap_cmim w=5.8u l=5.8u\n.ends network")
+    assert biquad.unit_counts(extra) == biquad.unit_counts(text)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("xdum99 vss vss cap_cmim w=5u l=5.8u", "not a unit"),
+    ("xdum99 vss bin cap_cmim w=5.8u l=5.8u", "no known array"),
+])
+def test_garbled_dummy_fails(line, words):
+    text = NETLIST.read_text().replace(".ends network", line + "\n.ends network")
+    with pytest.raises(ValueError, match=words):
+        biquad.unit_counts(text)
+
+
 def test_missing_array_fails():
     text = "\n".join(line for line in NETLIST.read_text().split("\n") if not line.startswith("xcd"))
     with pytest.raises(ValueError, match="damping"):

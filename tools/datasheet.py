@@ -30,8 +30,10 @@ TOOL = "tools/datasheet.py"
 MACRO = "birch_lowpass"
 OTA = "ota"
 CONFIGURATIONS = {MACRO: "signoff/birch_lowpass.toml", OTA: "signoff/ota.toml",
-                  "bias": "signoff/bias.toml", "clockgen": "signoff/clockgen.toml"}
-LEAF_TITLES = {OTA: "OTA", "bias": "bias", "clockgen": "clock generator"}
+                  "bias": "signoff/bias.toml", "clockgen": "signoff/clockgen.toml",
+                  "network": "signoff/network.toml"}
+LEAF_TITLES = {OTA: "OTA", "bias": "bias", "clockgen": "clock generator",
+               "network": "switched-capacitor network"}
 WAKE_CORNER = "ss_1v08_m20c"
 CLOCK_HZ = 2e6
 PLACEHOLDER = re.compile(r"^\{\{(\w+)\}\}$")

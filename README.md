@@ -81,14 +81,42 @@ cascode gate, so the K device and both output sinks see the diode's
 drain-source voltage. Each OTA receives its bias current through an NMOS switch that ON
 closes.
 
-The OTA is drawn in Magic from the kit's device generators and every
-transistor row simulates its extracted netlist (capacitance only) in both
-integrators. The input pair is common-centroid in its own NWell tied to the
-tail, the NMOS mirror is interdigitated, and the bias mirrors sit side by side
-at one length with dummies at each end. The core measures about 86 um by
-42 um (3645 um2 from the LVS check).
+Every analog leaf is drawn in Magic from the kit's device generators, one
+short script a leaf (layout/ota.tcl, bias.tcl, clockgen.tcl and
+network.tcl, with the shared drawing procedures in layout/draw.tcl), and
+every transistor row simulates their extracted netlists (capacitance only),
+the OTA in both integrators. In the OTA the input pair is common-centroid in
+its own NWell tied to the tail, the NMOS mirror is interdigitated, and the
+bias mirrors sit side by side at one length with dummies at each end. The
+bias places its K = 8 pair common-centroid about its unit, with the two
+output sinks beside the unit and dummies at the ends, and its four rppd
+segments side by side. The clock generator draws its two sides as mirror
+images about the thick-oxide header, each PMOS above its NMOS. The
+switched-capacitor network (cells/network.spice) holds the six arrays of
+one 5.8 um unit cap_cmim, their switches and the reset latch, because the
+parasitics that matter most sit on its virtual-ground and top-plate nets.
+Its arrays lie in two groups, each integrating array in the middle columns
+with its switched arrays in the outer columns about it, inside a ring of 40
+dummy units. Every top plate reaches a TopMetal1 channel of its own net over
+a grounded Metal5 strip, and no clock line crosses a top-plate net, so each
+array's extracted ratio to its integrating array is within 0.06% of its
+unit count (signoff/network.toml). The areas from the LVS checks of the CI
+run named in section 4 are given below.
+
+| Leaf | Area (um2) | Devices | Extracted wiring (fF) |
+|------|------------|---------|-----------------------|
+| OTA | 3645 | 32 | 192 |
+| Bias | 2424 | 25 | 167 |
+| Clock generator | 1028 | 53 | 124 |
+| Switched-capacitor network | 14343 | 132 | 593 |
 
 ![OTA layout](doc/ota_layout.png)
+
+![Bias layout](doc/bias_layout.png)
+
+![Clock generator layout](doc/clockgen_layout.png)
+
+![Switched-capacitor network layout](doc/network_layout.png)
 
 ## 2. Ports
 
@@ -116,10 +144,11 @@ netlist, which Yosys synthesises from SystemVerilog and
 | Block | File |
 |-------|------|
 | OTA | cells/ota.spice, layout/ota.tcl (layout) |
-| Constant-gm bias | cells/bias.spice |
-| Clock generator | cells/clockgen.spice |
+| Constant-gm bias | cells/bias.spice, layout/bias.tcl (layout) |
+| Clock generator | cells/clockgen.spice, layout/clockgen.tcl (layout) |
 | Transmission gate, NMOS switch | cells/tgate.spice, cells/nswitch.spice |
-| Biquad | cells/biquad.spice |
+| Switched-capacitor network | cells/network.spice (arrays, switches, reset latch), layout/network.tcl (layout) |
+| Biquad | cells/biquad.spice (the two OTAs, the network and wire-load estimates) |
 | Top level | cells/birch_lowpass.spice |
 | Sequencer | rtl/sequencer.sv, cells/sequencer.spice (generated), benches/sequencer_cosim.spice (logic in Icarus, for the whole-macro benches) |
 | Behavioural model | birch/model.py (Python), birch/model_bench.py (its sign-off bench) |
@@ -254,9 +283,10 @@ violation, matches its schematic in LVS (32 devices, 8 ports), covers
 3645 um2 and carries 192 fF of extracted wiring. Its open-loop DC gain in the
 charge-transfer load is 76.8, 82.6 and 74.2 dB at tt, ss_1v08_m20c and
 ff_1v32_85c (at least 60 dB). The project's own measurement (`make rules`)
-finds no LU.b and no wide-metal spacing violation in it. `make rules` runs
-in `make test`, so CI fails on any violation. signoff does not judge these
-two rules, because it refuses a command bench that reads no netlist. Note that the
+finds no LU.b and no wide-metal spacing violation in it, nor in the other
+three leaves. `make rules` runs in `make test`, so CI fails on any
+violation. signoff does not judge these two rules, because it refuses a
+command bench that reads no netlist. Note that the
 open-loop bench's phase margin with a feedback of 1 into 1.3 pF is only
 50.5 deg at ff_1v32_85c, which no row holds, because the filter's own loops,
 with the loads of each phase, keep at least 62.8 deg (ota_pm).
@@ -351,7 +381,7 @@ Two commands set up and run the macro on a machine with the tools below:
 
 ```
 make sim CORNER=tt      # whole filter at one corner (tt, ss or ss_1v08_m20c, ff or ff_1v32_85c)
-make test               # unit tests, then the LU.b and wide-metal measurement of the drawn OTA
+make test               # unit tests, then the LU.b and wide-metal measurement of every drawn leaf
 ```
 
 Both first install the Python packages of `requirements.txt` (`make
@@ -362,8 +392,8 @@ runs `make layout`). The other targets are below.
 | Target | What it does |
 |--------|--------------|
 | `make size CORNER=...` | sizes the OTA |
-| `make layout` | draws the OTA (build/layout/ota.gds) and its picture (doc/ota_layout.png) |
-| `make rules` | the project's own LU.b and wide-metal spacing measurement of that GDS |
+| `make layout` | draws every leaf (build/layout/LEAF.gds for ota, bias, clockgen and network) and its picture (doc/LEAF_layout.png) |
+| `make rules` | the project's own LU.b and wide-metal spacing measurement of every leaf's GDS |
 | `make signoff` | the whole sign-off of the macro |
 | `make crossings` | each block's shortest bench at the corner crossings, writes doc/crossings.rst |
 | `make perturb` | the whole-macro benches with EN moved and toggled, writes doc/perturbation.rst |
@@ -374,7 +404,7 @@ runs `make layout`). The other targets are below.
 | `make datasheet` | writes doc/datasheet.rst and its plots from the last whole sign-off run in build/signoff, and stops on a missing, partial or stale run |
 
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, runs `signoff
-run` on each configuration in `signoff/` (the macro, then the drawn OTA),
+run` on each configuration in `signoff/` (the macro, then each drawn leaf),
 builds the datasheet from those runs with `make datasheet`, and prints
 `signoff/pending`.
 
@@ -383,8 +413,9 @@ ngspice, Yosys with read_slang, Icarus Verilog, Magic, OpenROAD with the
 stock OpenROAD flow under `$FLOW_HOME` (platform ihp-sg13g2), Python 3 with
 NumPy, pytest, Matplotlib and the klayout module, and `signoff`, the
 sign-off command. `signoff run` judges the macro against the locked limits in
-`signoff/birch_lowpass.limits.toml`, and the drawn OTA against its own rows in
-`signoff/ota.toml`. Its last line is the verdict, and only SIGNOFF PASS is
+`signoff/birch_lowpass.limits.toml`, and each drawn leaf against its own
+rows in `signoff/ota.toml`, `signoff/bias.toml`, `signoff/clockgen.toml` and
+`signoff/network.toml`. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`, which is the one list of unmet figures and of parts not
 built yet. A missed stretch row gates nothing and is printed by every run
