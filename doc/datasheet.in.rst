@@ -117,7 +117,8 @@ signal-side transmission gates, whose on-resistance changes with the
 signal. A transistor run of the core with the same 0.4 Vpp 20 kHz tone
 (benches/model/tone.sp, the OTA extracted and the other blocks from their
 schematics) checks it outside the sign-off run. The table below gives both
-at tt and ss_1v08_m20c, each from its own run on this revision. The
+at tt and ss_1v08_m20c, each from its own run on commit 531d6ce, before the
+bias, the clock generator and the network were drawn. The
 transistors show 4.0 dB more distortion than the model at tt and 2.5 dB
 more at ss_1v08_m20c, and both stay far below the limit.
 

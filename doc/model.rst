@@ -245,8 +245,10 @@ phase-2 samples, coherent) with the model's thd.csv of the same corner. It
 prints the model's THD less the transistors' at each corner and fails when
 either differs by more than 3 dB. The two runs took 30 CPU-minutes together
 (15 minutes side by side). The table below gives the harmonics of
-`make thd-check` and of `make model` at tt and ss_1v08_m20c on this
-revision.
+`make thd-check` and of `make model` at tt and ss_1v08_m20c on commit
+531d6ce, with the OTA alone extracted. The sign-off run of commit 77a02dd,
+with every leaf extracted, gave the same model THD (-86.82 and -77.37 dBc);
+the transistor tone runs were not repeated with the drawn leaves.
 
 ============ ===== ================ ==========
 Corner       Order Transistors, dBc Model, dBc

@@ -467,3 +467,44 @@ def test_window_figure_garbled_fails(checkout, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.window_block(checkout, window_spec(checkout), CORNERS, "the test run")
+
+
+# ============================================================================
+# Layout of the drawn leaves
+# ============================================================================
+
+class LeafRun:
+    def __init__(self, name, area, checks=("drc", "lvs", "pex")):
+        self.name = name
+        self.report = {"figures": {f"{name}.area_um2": area} if area is not None else {}}
+        self.checks = checks
+
+    def item(self, check, cell):
+        return {"status": "pass", "text": f"{check} of {cell}"} if check in self.checks else None
+
+
+def test_leaf_areas_add_up():
+    sentences = datasheet.layout_sentences([LeafRun("ota", 3000.0), LeafRun("bias", 1500.0)],
+                                           ["ota.json", "bias.json"])
+    assert "3000 um2" in sentences[0] and "DRC pass (drc of ota)" in sentences[0]
+    assert "1500 um2" in sentences[1]
+    assert sentences[-1].startswith("The drawn leaves cover 4500 um2 in total")
+
+
+def test_leaf_without_area_fails():
+    with pytest.raises(datasheet.DatasheetError, match="bias.json: no bias.area_um2"):
+        datasheet.layout_sentences([LeafRun("ota", 3000.0), LeafRun("bias", None)], ["ota.json", "bias.json"])
+
+
+def test_leaf_check_not_run_is_said():
+    sentences = datasheet.layout_sentences([LeafRun("network", 100.0, checks=("drc",))], ["network.json"])
+    assert "LVS not run" in sentences[0] and "PEX not run" in sentences[0]
+
+
+def test_unmet_own_check_is_not_called_unbuilt(checkout):
+    pending = {"thd_check_agreement": "own figure unmet: 4.0 dB apart at tt", "dac": "not drawn"}
+    text = datasheet.pending_text([load(checkout)], pending)
+    own = text.split("miss their figures.")[1]
+    assert "``thd_check_agreement``: 4.0 dB apart at tt" in own
+    assert "thd_check_agreement" not in text.split("miss their figures.")[0]
+    assert "``dac``: not drawn" in text.split("not built yet")[1]

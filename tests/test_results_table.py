@@ -158,3 +158,29 @@ def test_extracted_cells_from_configuration(tmp_path):
     path = tmp_path / "design.toml"
     path.write_text('[[cell]]\nname = "ota"\nlayout = "ota.gds"\n\n[[cell]]\nname = "bias"\n')
     assert results_table.read_extracted(path) == ["OTA"]
+
+
+def test_configured_deck_run_names_its_extracted_leaves(tmp_path):
+    (tmp_path / "values.csv").write_text(HEADER + "f3db,tt,99.4,kHz,configured\n"
+                                         "sequencer_failures,tt,0,,configured\n")
+    (tmp_path / "limits.toml").write_text(SOURCED.replace('name = "f3db"\n', 'name = "f3db"\nfigure = "response.f3db_khz"\n', 1))
+    text = results_table.table(results_table.read_limits(tmp_path / "limits.toml"),
+                               results_table.read_values(tmp_path / "values.csv"), ["OTA", "NETWORK"],
+                               {"response"})
+    assert cells(text, "f3db")[-1] == "schematic, OTA, NETWORK extracted"
+    assert cells(text, "sequencer_failures")[-1] == "RTL and netlist"
+
+
+def test_configured_command_without_a_source_still_fails(tmp_path):
+    limits = LIMITS + '[[spec]]\nname = "other"\nfigure = "trim.code"\nmax = 1\n'
+    (tmp_path / "values.csv").write_text(HEADER + "other,tt,0,,configured\n")
+    (tmp_path / "limits.toml").write_text(limits)
+    with pytest.raises(results_table.TableError, match="no source known"):
+        results_table.table(results_table.read_limits(tmp_path / "limits.toml"),
+                            results_table.read_values(tmp_path / "values.csv"), ["OTA"], {"response"})
+
+
+def test_decks_from_configuration(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text('[[bench]]\nname = "response"\ndeck = "r.sp"\n\n[[bench]]\nname = "model"\ncommand = "m"\n')
+    assert results_table.read_decks(path) == {"response"}

@@ -470,11 +470,18 @@ def run_names(runs, commit):
             "every judged row's limits equal those of the configuration.")
 
 
+# reason of a pending key without a colon that is an unmet own check, not an unbuilt part
+OWN_UNMET = "own figure unmet:"
+
+
 def pending_text(runs, pending):
     reports = {run.name: run for run in runs}
-    unbuilt, unmet = [], []
+    unbuilt, unmet, own = [], [], []
     for key, reason in pending.items():
         parts = key.split(":")
+        if len(parts) != 3 and reason.startswith(OWN_UNMET):
+            own.append(f"* ``{key}``: {reason[len(OWN_UNMET):].strip()}")
+            continue
         if len(parts) != 3:
             unbuilt.append(f"* ``{key}``: {reason}")
             continue
@@ -503,6 +510,8 @@ def pending_text(runs, pending):
     if unmet:
         text += ["The rows below are built but not met by the sign-off run, each for the reason given.",
                  ""] + unmet + [""]
+    if own:
+        text += ["The project's own checks below run outside signoff and miss their figures.", ""] + own + [""]
     if missed:
         text += ["The stretch rows below are missed by the sign-off run, each at its worst corner. They gate "
                  "nothing, so signoff/pending does not list them.", ""] + missed + [""]
@@ -668,6 +677,29 @@ def corner_rows(run, name, corners):
     return lines
 
 
+def layout_sentences(leaves, reports):
+    """One sentence a drawn leaf, its area and checks from its own run, and the total area."""
+    sentences = []
+    total = 0.0
+    for run, report in zip(leaves, reports):
+        title = LEAF_TITLES[run.name]
+        figures = run.report.get("figures", {})
+        if f"{run.name}.area_um2" not in figures:
+            raise DatasheetError(f"{report}: no {run.name}.area_um2")
+        total += float(figures[f"{run.name}.area_um2"])
+        text = (f"The drawn {title} covers {float(figures[f'{run.name}.area_um2']):.0f} um2 in the LVS check "
+                f"of the {run.name} run")
+        if f"{run.name}.wiring_fF" in figures:
+            text += f", with {number(figures[f'{run.name}.wiring_fF'])} fF of extracted wiring"
+        checks = []
+        for check in ("drc", "lvs", "pex"):
+            item = run.item(check, run.name)
+            checks.append(f"{check.upper()} {item['status']} ({item['text']})" if item else f"{check.upper()} not run")
+        sentences.append(text + ". The checks of that run gave " + ", ".join(checks) + ".")
+    sentences.append(f"The drawn leaves cover {total:.0f} um2 in total, before the wiring between them.")
+    return sentences
+
+
 def blocks(root, build, runs, pending, commit, doc):
     macro, ota, *_ = runs
     values = {run.name: run.values_shown for run in runs}
@@ -753,22 +785,7 @@ def blocks(root, build, runs, pending, commit, doc):
                   f"{ota.configuration_path} on the extracted OTA, and the loop figures from {label}."),
         table(["Figure", "Condition"] + corners + ["Unit"], lines))
 
-    sentences = []
-    for run in runs[1:]:
-        title = LEAF_TITLES[run.name]
-        figures = run.report.get("figures", {})
-        if f"{run.name}.area_um2" not in figures:
-            raise DatasheetError(f"{display(root, build / 'signoff' / run.name / 'report.json')}: "
-                                 f"no {run.name}.area_um2")
-        text = (f"The drawn {title} covers {number(figures[f'{run.name}.area_um2'])} um2 in the LVS check "
-                f"of the {run.name} run")
-        if f"{run.name}.wiring_fF" in figures:
-            text += f", with {number(figures[f'{run.name}.wiring_fF'])} fF of extracted wiring"
-        checks = []
-        for check in ("drc", "lvs", "pex"):
-            item = run.item(check, run.name)
-            checks.append(f"{check.upper()} {item['status']} ({item['text']})" if item else f"{check.upper()} not run")
-        sentences.append(text + ". The checks of that run gave " + ", ".join(checks) + ".")
+    sentences = layout_sentences(runs[1:], reports[1:])
     found["layout"] = block(reports[1:], *(paragraph(sentence) for sentence in sentences))
 
     found["pending"] = block(["signoff/pending", *reports], pending_text(runs, pending))

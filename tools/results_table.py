@@ -38,10 +38,19 @@ def read_extracted(path):
     return sorted(cell["name"].upper() for cell in read_toml(path).get("cell", []) if "layout" in cell)
 
 
-def source(row, spec, netlists, extracted):
+def read_decks(path):
+    """Benches of a configuration that run a deck rather than a command."""
+    return {bench["name"] for bench in read_toml(path).get("bench", []) if "deck" in bench}
+
+
+def source(row, spec, netlists, extracted, decks=frozenset()):
     bench = spec.get("figure", "").split(".")[0]
     if bench == "model":
         return "model"
+    if netlists == {"configured"} and bench in decks:
+        # signoff marks a deck run configured once every leaf in it has a
+        # netlist of its own, here the extracted layouts
+        return "schematic, " + ", ".join(extracted) + " extracted" if extracted else "schematic"
     if netlists == {"configured"}:
         if bench not in COMMAND_SOURCES:
             raise TableError(f"row {row}: no source known for the command bench {bench!r}")
@@ -104,7 +113,7 @@ def limit_text(spec):
     return f"at most {spec['max']:g}"
 
 
-def table(limits, values, extracted=()):
+def table(limits, values, extracted=(), decks=frozenset()):
     order = []
     by_row = {}
     for row, corner, _, value, unit, netlist in values:
@@ -130,7 +139,7 @@ def table(limits, values, extracted=()):
             cells.append(f"{worst(limits[row], found):.4g}" if found else "")
         lines.append(
             f"| {row} | {limit_text(limits[row])} | " + " | ".join(cells)
-            + f" | {entry['unit']} | {source(row, limits[row], entry['netlists'], extracted)} |"
+            + f" | {entry['unit']} | {source(row, limits[row], entry['netlists'], extracted, decks)} |"
         )
     return "\n".join(lines) + "\n"
 
@@ -146,7 +155,8 @@ def main():
         for path in args.limits:
             limits.update(read_limits(path))
         extracted = read_extracted(args.configuration) if args.configuration else []
-        sys.stdout.write(table(limits, read_values(args.values), extracted))
+        decks = read_decks(args.configuration) if args.configuration else set()
+        sys.stdout.write(table(limits, read_values(args.values), extracted, decks))
     except TableError as error:
         sys.exit(f"results_table: {error}")
 

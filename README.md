@@ -159,14 +159,16 @@ Every row of the specification that is built is met at every corner, except
 the stretch row on output noise, as the table below shows. Where a row runs
 at several conditions of one corner (clock phase, integrator, clock level),
 the table gives the worst of them. All figures come from the CI run of
-commit d747614 on a clean clone with 8 cores and an empty HOME, and
+commit 77a02dd on a clean clone with 8 cores and an empty HOME, and
 `tools/results_table.py --configuration signoff/birch_lowpass.toml` wrote
 the table from that run's `spec/values.csv`. The Source column says what
-each figure comes from. The transistor benches simulate the OTA from its
-drawn layout, extracted with its wiring capacitance, in both integrators,
-and every other block from its schematic. The model rows come from the
-Python model with parameters from block simulations of the extracted OTA at
-the same corner, the sequencer rows from Icarus runs of the RTL and its
+each figure comes from. The transistor benches simulate every analog leaf
+(the OTA in both integrators, the bias, the clock generator and the
+switched-capacitor network) from its drawn layout, extracted with its
+wiring capacitance, and the switch cells inside the network, the wiring
+estimates between the leaves and the sequencer's cells from schematics. The
+model rows come from the Python model with parameters from block
+simulations of the extracted leaves at the same corner, the sequencer rows from Icarus runs of the RTL and its
 netlist, and the flow rows from the sequencer routed by the stock OpenROAD
 flow. The row offset_sigma is the standard deviation of 24 mismatch samples
 at tt, and function_typ and active_power are specified at tt alone. The row
@@ -177,19 +179,19 @@ wake rows run its logic in Icarus, as described below. The datasheet
 
 | Row | Limit | tt | ss_1v08_m20c | ff_1v32_85c | Unit | Source |
 |---|---|---|---|---|---|---|
-| f3db | 92 to 108 | 99.42 | 99.45 | 99.4 | kHz | schematic, OTA extracted |
-| gain_dc | -0.5 to 0.5 | 0.002213 | 0.002754 | 0.003489 | dB | schematic, OTA extracted |
-| function_typ | -0.5 to 0.5 | -0.002639 |  |  | dB | schematic, OTA extracted |
-| ota_gain | at least 60 | 77.61 | 82.62 | 75.33 | dB | schematic, OTA extracted |
-| ota_pm | at least 55 | 67.67 | 72.1 | 62.82 | deg | schematic, OTA extracted |
-| active_power | at most 80 | 36.85 |  |  | uW | schematic, OTA extracted |
-| pd_current | at most 0.5 | 0.002376 | 0.0004522 | 0.04792 | uA | schematic, OTA extracted |
-| bias_startup | at most 4 | 0.212 | 1.103 | 0.2411 | us | schematic, OTA extracted |
-| wake_up | at most 20 | 15.63 | 15.63 | 15.63 | us | schematic, OTA extracted |
-| thd | at most -50 | -91.97 | -91.75 | -95.15 | dBc | model |
-| model_agreement | at most 3 | 0.09522 | 0.1145 | 0.08392 | % | model |
-| noise | at most 200 | 390.9 | 347.7 | 447.6 | uVrms | model |
-| offset_sigma | at most 5 | 4.008 |  |  | mV | schematic, OTA extracted |
+| f3db | 92 to 108 | 99.4 | 99.41 | 99.39 | kHz | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| gain_dc | -0.5 to 0.5 | 0.001015 | 0.002514 | 0.001071 | dB | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| function_typ | -0.5 to 0.5 | -0.003373 |  |  | dB | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| ota_gain | at least 60 | 77.61 | 82.62 | 75.33 | dB | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| ota_pm | at least 55 | 66.32 | 70.69 | 61.64 | deg | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| active_power | at most 80 | 37.23 |  |  | uW | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| pd_current | at most 0.5 | 0.002516 | 0.0007407 | 0.0474 | uA | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| bias_startup | at most 4 | 0.2998 | 0.4888 | 0.2709 | us | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| wake_up | at most 20 | 15.63 | 15.63 | 15.63 | us | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| thd | at most -50 | -86.82 | -77.37 | -93.08 | dBc | model |
+| model_agreement | at most 3 | 0.08248 | 0.07739 | 0.07925 | % | model |
+| noise | at most 200 | 374.1 | 333.3 | 426.4 | uVrms | model |
+| offset_sigma | at most 5 | 4.151 |  |  | mV | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
 | sequencer_failures | at most 0 | 0 |  |  |  | RTL and netlist |
 | sequencer_unknown | at most 0 | 0 |  |  |  | RTL and netlist |
 | flow_setup_slow | at least 0 | 397.5 |  |  | ns | routed layout |
@@ -197,20 +199,69 @@ wake rows run its logic in Icarus, as described below. The datasheet
 | flow_setup_fast | at least 0 | 398.4 |  |  | ns | routed layout |
 | flow_hold_fast | at least 0 | 0.125 |  |  | ns | routed layout |
 | flow_route_violations | at most 0 | 0 |  |  |  | routed layout |
-| ready_margin | at least 0 | 3.496 | 3.495 | 3.496 | us | schematic, OTA extracted |
-| pd_current_no_vddd | at most 0.5 | 0.002649 | 0.0004594 | 0.05321 | uA | schematic, OTA extracted |
-| bias_ripple | at most 5 | 0.009392 | 0.001661 | 0.01006 | mV | schematic, OTA extracted |
-| pd_references | at most 0.025 | 0.001346 | 0.0001317 | 0.01965 | uA | schematic, OTA extracted |
-| pd_current_clocked | at most 0.5 | 0.04205 | 0.02607 | 0.417 | uA | schematic, OTA extracted |
-| wake_up_mismatch | at most 20 | 16.13 |  |  | us | schematic, OTA extracted |
-| ready_margin_mismatch | at least 0 | 2.996 |  |  | us | schematic, OTA extracted |
-| response_start | at least 1 | 1 | 1 | 1 |  | schematic, OTA extracted |
-| offset_start | at least 1 | 1 |  |  |  | schematic, OTA extracted |
-| bias_ratio1 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, OTA extracted |
-| bias_ratio2 | -15 to 15 | 1.481 | -1.014 | 4.085 | % | schematic, OTA extracted |
-| ota_ratio1 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, OTA extracted |
-| ota_ratio2 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, OTA extracted |
-| sequencer_gates | at least 1 | 1 | 1 | 1 |  | schematic, OTA extracted |
+| ready_margin | at least 0 | 3.495 | 3.494 | 3.496 | us | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| loop_op_out | -5 to 5 | 1.122 | 1.354 | 0.7209 | mV | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| loop_op_vg | -5 to 5 | 1.046 | 1.229 | 0.703 | mV | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| pd_current_no_vddd | at most 0.5 | 0.00277 | 0.0007335 | 0.05276 | uA | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| bias_ripple | at most 5 | 0.009387 | 0.001661 | 0.01005 | mV | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| pd_references | at most 0.025 | 0.00122 | 0.0001351 | 0.01934 | uA | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| pd_current_clocked | at most 0.5 | 0.04208 | 0.02629 | 0.416 | uA | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| wake_up_mismatch | at most 20 | 15.63 |  |  | us | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| ready_margin_mismatch | at least 0 | 3.495 |  |  | us | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| response_start | at least 1 | 1 | 1 | 1 |  | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| window_start | at least 1 | 1 | 1 | 1 |  | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| offset_start | at least 1 | 1 |  |  |  | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| bias_ratio1 | -15 to 15 | 1.48 | -1.017 | 4.084 | % | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| bias_ratio2 | -15 to 15 | 1.48 | -1.017 | 4.084 | % | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| ota_ratio1 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| ota_ratio2 | -15 to 15 | 3.3 | 0.9962 | 5.12 | % | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| output_recovery | at most 225 | 105.4 | 137.1 | 108.8 | ns | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| sequencer_gates | at least 1 | 1 | 1 | 1 |  | schematic, BIAS, CLOCKGEN, NETWORK, OTA extracted |
+| model_settling | at most 10000 | 17.72 | 148 | 1.577 | ppm | model |
+
+The table below compares the figures that drawing the bias, the clock
+generator and the network moved. The earlier column is the CI run of commit
+531d6ce, with the OTA alone extracted; the later one is the CI run named
+above, with all four leaves extracted. Each cell gives tt, ss_1v08_m20c and
+ff_1v32_85c.
+
+| Figure | OTA extracted | All four leaves extracted |
+|--------|---------------|---------------------------|
+| f3db (kHz) | 99.42, 99.45, 99.40 | 99.40, 99.41, 99.39 |
+| gain_dc (dB) | 0.0022, 0.0028, 0.0035 | 0.0010, 0.0025, 0.0011 |
+| Integrator 1 crossing, phase 1 (MHz) | 20.9, 16.8, 25.1 | 19.6, 15.9, 23.5 |
+| Integrator 2 crossing, phase 2 (MHz) | 10.2, 8.57, 12.1 | 9.50, 8.01, 11.2 |
+| ota_pm, worst (deg) | 67.67, 72.10, 62.82 | 66.32, 70.69, 61.64 |
+| active_power (uW) | 36.85 | 37.23 |
+| bias_startup (us) | 0.212, 1.103, 0.241 | 0.300, 0.489, 0.271 |
+| wake_up (us) | 15.63 at each | 15.63 at each |
+| output_recovery (ns) | 91.1, 117.7, 86.3 | 105.4, 137.1, 108.8 |
+| model_settling (ppm) | 6.5, 68.4, 0.43 | 17.7, 148, 1.58 |
+| noise (uVrms) | 391, 348, 448 | 374, 333, 426 |
+| offset_sigma (mV) | 4.01 | 4.15 |
+
+The top-plate parasitics move the loops. The extracted network puts 53 fF
+of wiring on vg1, 30 fF on vg2 and about 50 fF on each switched top plate
+(ta, tb), which lowers each loop's feedback factor, so every loop crossing
+falls by 6 to 9% and the phase margins by 1 to 7 deg, integrator 1's
+phase-1 loop most. The same lower crossings leave more settling error in
+the model (17.7 against 6.5 ppm at tt), lengthen the output's recovery after
+a clock edge by 14 to 22 ns, and narrow the bandwidth over which the OTAs'
+noise is sampled (374 against 391 uVrms at tt). f3db moves by at most
+0.04 kHz, because the ratios of the drawn arrays are within 0.06% of their
+unit counts. The active power rises by 0.38 uW. About 0.17 uW of it is the
+clock generator, whose drawn wiring on the delay lines exceeds the old
+estimates (its own bench: 1.15 against 0.98 uW at tt), and the rest was not
+split among the leaves. The bias starts
+0.09 us later at tt because the extracted capacitance around its start-up
+nodes keeps the injector on longer (failure note 24); at ss_1v08_m20c it
+settles within 2% in 0.49 us against 1.10 us on the schematic, a change in
+the start-up transient's tail that was not traced. gain_dc moves by a few
+thousandths of a dB, of the order that the simulator options alone move it
+(signoff/birch_lowpass.toml, [spice]), and offset_sigma by 0.14 mV, because
+the mismatch draws are per device instance and changed with the split of
+the biquad. The wake-up and the power-down figures did not move beyond
+their last digits.
 
 The output noise (a stretch row, which gates nothing) is an estimate from
 .noise and kT/C. kT/C alone gives 136, 119 and 156 uVrms at tt,
@@ -228,20 +279,22 @@ signal-side transmission gates, whose on-resistance moves with the signal,
 from a table of the tgate cell that the model bench simulates at the same
 corner. Outside CI, `make thd-check` ran the core's transistors with the
 20 kHz tone at tt and ss_1v08_m20c and gave -82.9 and -74.9 dBc, against
--86.8 and -77.4 dBc from `make model` on the same revision. The model is
+-86.8 and -77.4 dBc from `make model`, both on commit 531d6ce with the OTA
+alone extracted (the tone runs were not repeated with the other leaves
+drawn; the model's THD in the CI run below is the same). The model is
 within the 3 dB that the check allows at ss_1v08_m20c and 4.0 dB short at
 tt. That miss stands in `signoff/pending` with its three attempts in
 `doc/failures.rst`, entry 22, and a static part that the input gate sets
 with IN held is open (`doc/model.rst`, section 5). The own row
 model_settling holds the model's settling error on OUT at the end of phase 2
 within the 1% budget of a phase, which reproduces the design review's case
-DR7 (68 ppm at ss_1v08_m20c).
+DR7 (148 ppm at ss_1v08_m20c in the CI run).
 
 Each clock edge disturbs OUT, which then settles within its phase. The
 window bench runs the awake core with the 0.4 Vpp 20 kHz tone through both
 peaks of OUT, because above VSG the disturbance is mostly a dip and below it
 mostly an overshoot, each about 40 mV. OUT is back within 1 mV of its
-end-of-phase value at most 91.09, 117.7 and 86.29 ns after a CLK edge at tt,
+end-of-phase value at most 105.4, 137.1 and 108.8 ns after a CLK edge at tt,
 ss_1v08_m20c and ff_1v32_85c, and the own row output_recovery holds it
 within the 225 ns that a phase gets. The datasheet gives this window per
 phase and corner.
@@ -299,17 +352,18 @@ from the loop bench.
 | Figure | tt | ss_1v08_m20c | ff_1v32_85c | Unit |
 |--------|----|--------------|-------------|------|
 | OTA tail current | 3.32 | 2.37 | 4.69 | uA |
-| Loop crossing, integrator 1, phase 1 | 20.9 | 16.8 | 25.1 | MHz |
-| Loop crossing, integrator 1, phase 2 | 10.6 | 8.65 | 12.9 | MHz |
-| Loop crossing, integrator 2, phase 1 | 12.7 | 10.7 | 14.9 | MHz |
-| Loop crossing, integrator 2, phase 2 | 10.2 | 8.57 | 12.1 | MHz |
+| Loop crossing, integrator 1, phase 1 | 19.6 | 15.9 | 23.5 | MHz |
+| Loop crossing, integrator 1, phase 2 | 9.79 | 8.02 | 11.8 | MHz |
+| Loop crossing, integrator 2, phase 1 | 12.0 | 10.1 | 13.9 | MHz |
+| Loop crossing, integrator 2, phase 2 | 9.50 | 8.01 | 11.2 | MHz |
 
-The wake bench with 8 mismatch samples at tt finished every sample. Six of
-them woke up in 15.63 us with a READY margin of 3.50 us. Samples 2 and 7,
-which have the largest offsets of OTA1 (3.50 and 4.16 mV), settled one
-output sample later, at 16.13 us with a margin of 3.00 us. Each OTA's own
-offset took both signs among them (vos1 from -2.17 to 4.16 mV, vos2 from
--3.04 to 2.02 mV). signoff noted that the wake bench found its operating
+The wake bench with 8 mismatch samples at tt finished every sample, and
+every sample woke up in 15.63 us with a READY margin of 3.50 us. The
+samples are drawn per device instance, so they changed when the biquad was
+split into its network leaf. Each OTA's offset at its virtual-ground node
+ran from -1.24 to 4.43 mV (OTA1) and from 0.72 to 5.41 mV (OTA2), around
+the 1.06 and 1.04 mV that the nominal run gives with no mismatch, so the
+mismatch part took both signs for each OTA (OTA2 from -0.32 to 4.37 mV). signoff noted that the wake bench found its operating
 point only through ngspice's transient fallback. The macro starts there in
 power-down with ON low, and every wake figure is taken after EN rises.
 
@@ -326,26 +380,35 @@ model_settling at every corner. The held-clock offsets of the loop bench
 are figures with their own rows (loop_op_out and loop_op_vg), so a slip
 that moves them fails a row and no longer stops the model bench.
 
-The CI run took 1447 s in all. `signoff run` of the macro took 1377 s, of
-which 136 s were the three faults, and that of the OTA 14 s. The run times
-of each bench in that run are given below, each run on one thread with up
-to 8 side by side, from the times of its run folder's files. The function
-and wake decks also print ngspice's own analysis time (581 s for the
-function deck and 309 to 314 s for the nominal wake runs). With these run
-times the spec check is bound by the total CPU time (143 CPU-minutes in the
-whole CI run), not by the function deck.
+The CI run of commit 77a02dd exited 0. `signoff run` took 3323 s for the
+macro, of which 523 s were the four faults, and 7 to 35 s for each leaf.
+That run shared the eight cores with the six runs of `make perturb`
+(below), so its wall time and the run times below overstate CI's by about
+a factor of two: its offset samples took 3.2 to 3.7 minutes each, against
+1.1 to 1.7 minutes in the uncontended CI run of commit d747614. The run
+times of each bench in it are given below, each run on one thread, from the
+times of its run folder's files.
 
-| Bench | Runs | Minutes a run |
-|-------|------|---------------|
-| function | 1 | 9.7 |
-| wake | 11 | 3.8 to 5.5 |
-| sequencer_gates | 18 | 1.5 to 2.4 |
-| offset | 24 | 1.1 to 1.7 |
-| model | 3 | 2.9 to 3.0 |
-| response | 3 | 2.6 to 2.8 |
-| powerdown, powerdown_clocked | 9 | 0.3 to 0.4 |
-| sequencer_flow | 1 | 1.0 |
-| loop, bias, sequencer | 16 | 0.2 at most |
+| Bench | Runs | Minutes a run, shared cores |
+|-------|------|-----------------------------|
+| function | 1 | 24.7 |
+| wake | 11 | 10.3 to 11.1 |
+| sequencer_gates | 18 | 2.6 to 4.2 |
+| offset | 24 | 3.2 to 3.7 |
+| model | 3 | 8.6 to 8.8 |
+| response | 3 | 7.8 |
+| window | 3 | 5.7 to 6.5 |
+| powerdown, powerdown_clocked | 9 | 0.5 to 0.8 |
+| sequencer_flow | 1 | 1.4 |
+| loop, bias, sequencer | 16 | 0.5 at most |
+
+Before the configuration was switched to the four extracted leaves, the
+function deck ran with them on one thread in 850 s of ngspice analysis
+time (`signoff sim` at tt, with two to eight other runs on the machine),
+inside the 22-minute budget for that deck. Nothing was shortened for CI
+time. With every leaf extracted the spec check stays bound by the total CPU
+time, which the extracted network raises most in the long whole-macro and
+core transients.
 
 The cases of the design review are named in `doc/design_review.rst` with
 their runs, among them R4.1 and W6 (whole-macro runs that finish by design,
