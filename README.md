@@ -415,8 +415,13 @@ their runs, among them R4.1 and W6 (whole-macro runs that finish by design,
 the wake mismatch samples and `make perturb`, and CI's run time), R4.2 and
 W7 (the sequencer's clock gate, its hazards and pd_current_clocked).
 `make perturb` ran the function and wake decks with EN moved across a whole
-clock period and dropped during HOLD and SETTLE at every corner, and all 36
-runs finished (`doc/perturbation.rst`).
+clock period and dropped during HOLD and SETTLE at every corner, with all
+four leaves extracted, and all 36 runs finished (`doc/perturbation.rst`).
+Its table names commit af7a451 with uncommitted changes, because it started
+before the drawn network was committed; the changes were the network's
+layout and its [[cell]] entry, as committed in 77a02dd, whose later edits of
+the layout scripts draw the same GDS. The wake-up ranged from 15.51 to
+15.91 us with EN moved and was 15.63 us after every EN drop.
 
 The verdict of that run is SIGNOFF PASS for both configurations: every
 row met, every planted fault caught. `signoff/pending` holds no row that
