@@ -418,9 +418,10 @@ W7 (the sequencer's clock gate, its hazards and pd_current_clocked).
 clock period and dropped during HOLD and SETTLE at every corner, with all
 four leaves extracted, and all 36 runs finished (`doc/perturbation.rst`).
 Its table names commit af7a451 with uncommitted changes, because it started
-before the drawn network was committed; the changes were the network's
-layout and its [[cell]] entry, as committed in 77a02dd, whose later edits of
-the layout scripts draw the same GDS. The wake-up ranged from 15.51 to
+before the drawn network was committed. The changes were the network's
+layout and its [[cell]] entry, which 77a02dd committed together with edits
+of the layout scripts that draw the same GDS (an XOR of every layer found
+no difference). The wake-up ranged from 15.51 to
 15.91 us with EN moved and was 15.63 us after every EN drop.
 
 The verdict of that run is SIGNOFF PASS for both configurations: every
